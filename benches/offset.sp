@@ -19,6 +19,10 @@ let vth_room = 0
 let vth_cold = 0
 let vos_end = 0
 let vos_end_uv = 0
+let points = 0
+let held = @vdiff[dc]
+let low_input = held - 1m
+let high_input = held + 1m
 option temp=27
 
 * trim: lowest code whose output offset is not negative, by bisection
@@ -49,9 +53,10 @@ end
 print best
 
 * The search may end one step away, so the neighbours count too. Each is swept in
-* temperature from 27 C to each end with the input at -1, 0 and +1 mV, so every point
-* starts from a converged one: operating points from scratch at -40 C failed now and then.
-* The option temp before each sweep only names its far end in the log.
+* temperature from 27 C to each end with the input 1 mV below, at and above the held input,
+* so every point starts from a converged one: operating points from scratch at -40 C failed
+* now and then. The held input is part of the offset, which stands in for a part whose own
+* offset is that large. The option temp before each sweep only names its far end in the log.
 let vth_room = @n.xdut.xcore.xota1.xcore.xm1.nsg13_lv_nmos[vth]
 foreach neighbour 0 -1 1
   let code = best + $neighbour
@@ -60,12 +65,17 @@ foreach neighbour 0 -1 1
     foreach side -40 105
       option temp=$side
       if $side lt 0
-        dc vdiff -1m 1m 1m temp 27 -40 -6.7
+        dc vdiff $&low_input $&high_input 1m temp 27 -40 -6.7
         let vth_cold = @n.xdut.xcore.xota1.xcore.xm1.nsg13_lv_nmos[vth]
       else
-        dc vdiff -1m 1m 1m temp 27 105 7.8
+        dc vdiff $&low_input $&high_input 1m temp 27 105 7.8
       end
       let out = v(outp) - v(outn)
+      let points = length(out)
+      if points ne 33
+        echo "ERROR: the temperature sweep holds $&points points, not 33"
+        quit 1
+      end
       let vos = out[1]/((out[2] - out[0])/2m)
       let vos_end = out[31]/((out[32] - out[30])/2m)
       let vos_uv = vos*1e6

@@ -10,7 +10,7 @@ Xbias vdd 0 vcm tail1 tail2 tail3 tail4 ibias1 ibias2 ibias3 ibias4 ibias_ref bi
 * OTA1 with the other output on x1 (OTA3, inputs at vcm), C1, its grounded part and the latch
 Xota1 vdd 0 in1p in1n x1p x1n vcm x1p x1n tail1 ibias1 ibias_ref vref reference reference
 + logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low ota_trim
-Xota3 vdd 0 vcm vcm x1p x1n vcm x1p x1n source3p source3n tail3 ibias3 ota
+Xota3 vdd 0 vcm vcm x1p x1n vcm x1p x1n source3p source3n tap3p tap3n tail3 ibias3 ota
 Xc1a x1p x1n cap_cmim w=73u l=73u
 Xc1b x1n x1p cap_cmim w=73u l=73u
 Xc1p x1p 0 cap_cmim w=18u l=18u

@@ -1,6 +1,7 @@
 Common-mode and reference loops, broken in place
 .include cells/lowpass.spice
 .include benches/sources.spice
+.include benches/code_sources.spice
 
 * One probe breaks the common-mode sense of both OTAs on a node pair, because their
 * loops add there. Each source puts its ac signal between a node and the gates that sense it.

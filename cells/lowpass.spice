@@ -31,11 +31,11 @@ Xswitch vdd vss test_mode_buffered x1_reset_buffered inp inn outp outn x1p x1n v
 Xota1 vdd vss in1p in1n x1p x1n vcm x1_sensep x1_sensen tail1 ibias1 ibias_ref vref ref_sense ref_node
 + sign_buffered half_step_buffered code0_buffered code1_buffered code2_buffered code3_buffered
 + code4_buffered code5_buffered code6_buffered code7_buffered ota_trim
-Xota3 vdd vss outn outp x1p x1n vcm x1_sensep x1_sensen source3p source3n tail3 ibias3 ota
+Xota3 vdd vss outn outp x1p x1n vcm x1_sensep x1_sensen source3p source3n tap3p tap3n tail3 ibias3 ota
 
 * second integrator: OTA2 drives, OTA4 damps
-Xota2 vdd vss in2p in2n outp outn vcm out_sensep out_sensen source2p source2n tail2 ibias2 ota
-Xota4 vdd vss outn outp outp outn vcm out_sensep out_sensen source4p source4n tail4 ibias4 ota
+Xota2 vdd vss in2p in2n outp outn vcm out_sensep out_sensen source2p source2n tap2p tap2n tail2 ibias2 ota
+Xota4 vdd vss outn outp outp outn vcm out_sensep out_sensen source4p source4n tap4p tap4n tail4 ibias4 ota
 
 * C1 = 16 pF and C2 = 8 pF, anti-parallel halves so both plates load each side alike
 Xc1a x1p x1n cap_cmim w=73u l=73u

@@ -1,12 +1,26 @@
 * Fully differential folded-cascode OTA with continuous-time common-mode feedback
 
-.subckt ota vdd vss inp inn outp outn vcm sensep sensen sl sr tail ibias
+.subckt ota vdd vss inp inn outp outn vcm sensep sensen sl sr tap_l tap_r tail ibias
 
-* input pair and split tail
-XM1 foldp inp sl vss sg13_lv_nmos w=40u l=4u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ weak inversion at 1.5 uA, 160 um2 for offset and 1/f
-XM2 foldn inn sr vss sg13_lv_nmos w=40u l=4u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ inp high pulls foldp down, so outp rises
-XRsl sl tail vss rppd w=1.5u l=270u b=0 $ R_S about 47 kohm, the unit of R_REF, 400 um2 because its mismatch times the PTAT tail current drifts
-XRsr sr tail vss rppd w=1.5u l=270u b=0
+* input pair, each device in its own isolated p-well tied to its source
+* With the body on vss the source step of the trim reached the input multiplied by the slope
+* factor n, which moves 1 to 1.5 % between 27 C and either end of the range. The drain still
+* pulls on VGS, so the trim reaches the input 1.5 to 2 % larger than the step, and less so
+* for longer devices.
+XM1 foldp inp sl sl sg13_lv_nmos w=40u l=8u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ weak inversion at 1.5 uA, 320 um2 for offset, 1/f and the drain's pull on VGS
+XM2 foldn inn sr sr sg13_lv_nmos w=40u l=8u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ inp high pulls foldp down, so outp rises
+* The kit's isolbox diode stalled every DC sweep of temperature, so each well is its junction
+* capacitance here. The kit's model gives the well about 1 pA of leakage at 105 C.
+Xwell_l sl vdd cparasitic c=420f $ junction of a 44 by 14 um isolated well below 1 V
+Xwell_r sr vdd cparasitic c=420f
+
+* split tail, R_S about 47 kohm a half, 400 um2 because its mismatch times the PTAT tail current drifts
+* The part next to M is one resistor unit (1.5 by 16.875 um, 2.97 kohm), the unit of R_REF,
+* and the trim DACs feed the tap above it.
+XRsl sl tap_l vss rppd w=1.5u l=253.125u b=0 $ fifteen units long
+XRsl_unit tap_l tail vss rppd w=1.5u l=16.875u b=0
+XRsr sr tap_r vss rppd w=1.5u l=253.125u b=0
+XRsr_unit tap_r tail vss rppd w=1.5u l=16.875u b=0
 
 * sink reference, a cascoded diode on ibias
 XMbias_cascode ibias vcn nbias_cascode vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ copy of the output cascode, holds VDS of the reference like the sinks
@@ -74,6 +88,8 @@ Xwire_foldp foldp vss cparasitic c=5f
 Xwire_foldn foldn vss cparasitic c=5f
 Xwire_sl sl vss cparasitic c=3f
 Xwire_sr sr vss cparasitic c=3f
+Xwire_tap_l tap_l vss cparasitic c=2f
+Xwire_tap_r tap_r vss cparasitic c=2f
 Xwire_cmfb cmfb vss cparasitic c=5f
 Xwire_vbp vbp vss cparasitic c=3f
 Xwire_vcp vcp vss cparasitic c=3f

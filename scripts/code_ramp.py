@@ -5,7 +5,7 @@ time step too small after a few tens of codes."""
 
 import sys
 
-START, HOLD, EDGE = 40e-6, 10e-6, 1e-9
+START, HOLD, EDGE = 40e-6, 20e-6, 1e-9
 CODES = range(-255, 256)
 
 

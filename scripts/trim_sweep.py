@@ -10,9 +10,13 @@ from measure import MeasurementError, figure, interpolate, read_table, read_tagg
 
 SETTLED = 0.9
 
-# A code settles for 9 us before it is read, and the staircase then still lags the operating
-# points by up to 8 uV at tt. A step read from it is within about 10 uV.
-AGREEMENT = 10e-6
+# Codes on both sides of the sign change and of each transition of the upper two bits, where
+# most units switch at once and the staircase is slowest to settle.
+MAJOR_TRANSITIONS = [(-192, -191), (-128, -127), (-64, -63), (-1, 0), (0, 1), (63, 64), (127, 128), (191, 192)]
+
+# Largest difference between a step of the staircase and the same step between operating
+# points, referred to the input.
+AGREEMENT = 2e-6
 
 
 def sample_times(codes):
@@ -21,22 +25,37 @@ def sample_times(codes):
 
 
 def sweep(folder):
+    """Offsets at every code from the staircase, referred to the input, and the worst
+    disagreement of a step with the operating points on both sides of it. Every major
+    transition must have its operating points; a run may have more."""
     text = (Path(folder) / "run.log").read_text(errors="replace")
     gain = figure(text, "dc_gain")
     if not 0.5 < gain < 2:
         raise MeasurementError(f"dc_gain = {gain} is not a filter's passband gain")
     time, output = read_table((Path(folder) / "sweep.txt").read_text())
-    points = [(value, interpolate(time, output, at)) for value, at in sample_times(range(-255, 256)).items()]
-    swept = dict(points)
-    for value, output in read_tagged(text, "point", 2):
-        if abs(swept[int(value)] - output) > AGREEMENT:
-            raise MeasurementError(f"the sweep gives {swept[int(value)]:.4g} V at code {value:.0f}, the operating point {output:.4g} V")
-    return [(value, output / gain) for value, output in points]
+    swept = {value: interpolate(time, output, at) / gain for value, at in sample_times(range(-255, 256)).items()}
+    points = {int(value): output / gain for value, output in read_tagged(text, "point", 2)}
+    missing = [code for pair in MAJOR_TRANSITIONS for code in pair if code not in points]
+    if missing:
+        raise MeasurementError(f"no operating point at code {missing[0]}")
+    worst = 0.0
+    for low in sorted(points):
+        high = low + 1
+        if high not in points:
+            continue
+        staircase, operating = swept[high] - swept[low], points[high] - points[low]
+        if abs(staircase - operating) > AGREEMENT:
+            raise MeasurementError(f"the step from {low} to {high} is {staircase * 1e6:.2f} uV in the sweep and "
+                                   f"{operating * 1e6:.2f} uV between operating points")
+        worst = max(worst, abs(staircase - operating))
+    return list(swept.items()), worst
 
 
 if __name__ == "__main__":
     try:
-        for name, value in step_statistics(sweep(sys.argv[1])).items():
+        offsets, disagreement = sweep(sys.argv[1])
+        for name, value in step_statistics(offsets).items():
             print(f"{name} = {value:.6g}")
+        print(f"step_agreement_uv = {disagreement * 1e6:.6g}")
     except (MeasurementError, OSError, IndexError, KeyError) as error:
         sys.exit(f"trim_sweep: {error}")
