@@ -3,7 +3,26 @@ CORNER ?= tt
 BENCHES := ac noise offset trim_sweep supply ota stability startup system logic
 PYTHON ?= python3
 
-.PHONY: all build test signoff clean $(BENCHES)
+# Mismatch records, outside CI
+RECORDS := offset_tt offset_ff_hot trim_sweep_ff_hot
+RECORD_RUNS := $(RECORDS:%=record_%)
+RECORD_CORES := 6
+record_offset_tt := offset --corner tt --samples 32
+record_offset_ff_hot := offset --corner ff_hot --samples 32
+record_trim_sweep_ff_hot := trim_sweep --corner ff_hot --samples 24
+record_command = signoff sim $(CONFIG) $(record_$*) -j $(RECORD_CORES) --out build/records/$*
+
+# Crossings of the specification's ranges, outside CI
+CROSSINGS_CONFIG := crossings/lowpass.toml
+CROSSINGS := ss_cold_bcs ff_hot_1v08 ff_hot_wcs ss_hot_1v08
+CROSSING_BENCHES := startup ota ac stability
+CROSSING_RUNS := $(foreach crossing,$(CROSSINGS),$(CROSSING_BENCHES:%=crossing_$(crossing)_%))
+crossing_ss_cold_bcs := --corner ss_cold_bcs
+crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
+crossing_ff_hot_wcs := --corner ff_hot_wcs
+crossing_ss_hot_1v08 := --corner ss_cold --at temp=105
+
+.PHONY: all build test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS)
 
 all: build
 
@@ -26,3 +45,29 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# A run that misses a row still writes its table, and then fails (make -k goes on).
+.NOTPARALLEL: records
+records: $(RECORD_RUNS)
+
+$(RECORD_RUNS): record_%: build
+	rm -rf doc/records/$*.rst build/records/$*
+	$(record_command); status=$$?; \
+	$(PYTHON) scripts/records.py --config $(CONFIG) --output doc/records/$*.rst \
+		mismatch build/records/$* --command "$(record_command)" --status $$status || exit 1; \
+	exit $$status
+
+# The summary judges every run, so a run's own failure does not stop the others.
+crossings:
+	rm -f doc/records/crossings.rst
+	-$(MAKE) -k $(CROSSING_RUNS)
+	$(PYTHON) scripts/records.py --config $(CROSSINGS_CONFIG) --output doc/records/crossings.rst crossings \
+		$(foreach run,$(CROSSING_RUNS),--run build/crossings/$(run:crossing_%=%) "$(command_$(run))")
+
+define crossing_run
+command_crossing_$(1)_$(2) := signoff sim $(CROSSINGS_CONFIG) $(2) $(crossing_$(1)) -j 1 --out build/crossings/$(1)_$(2)
+crossing_$(1)_$(2): build
+	rm -rf build/crossings/$(1)_$(2)
+	$$(command_crossing_$(1)_$(2))
+endef
+$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_run,$(crossing),$(bench)))))

@@ -1,0 +1,60 @@
+Records
+=======
+
+The CI run of the filter takes a few fixed-seed mismatch samples at each locked corner and
+simulates nothing between the corners. The records below take more samples, or reach the
+crossings of the specification's ranges, and are too long for CI. Each is a make target that
+writes its table into ``doc/records/`` with the command that made it. A row that misses its
+limit is written like one that meets it, and the target then fails.
+
+Mismatch
+--------
+
+``make records`` runs the three records one after another, each on 6 cores, and ``make -k
+records`` goes on past a run that misses a row. One record alone is ``make record_offset_tt``,
+``make record_offset_ff_hot`` or ``make record_trim_sweep_ff_hot``.
+
+Each table gives, for every row that the bench prints with samples, the worst sample by the
+row's own limit, the mean, the standard deviation of the samples (n - 1), and the mean less or
+plus three standard deviations on the side of each bound. As in CI, the worst sample must meet
+the limit. The 3-sigma figure shows the margin that the spread leaves and gates nothing. Rows
+that the configuration runs without mismatch are printed once for each condition in a second
+table.
+
+Offset at typical
+~~~~~~~~~~~~~~~~~
+
+.. include:: records/offset_tt.rst
+
+Offset fast and hot
+~~~~~~~~~~~~~~~~~~~
+
+.. include:: records/offset_ff_hot.rst
+
+Trim sweep fast and hot
+~~~~~~~~~~~~~~~~~~~~~~~
+
+.. include:: records/trim_sweep_ff_hot.rst
+
+Crossings
+---------
+
+The locked corners pair slow transistors with slow passives, the low supply and cold, and fast
+transistors with fast passives, the high supply and hot. ``make crossings`` runs the shortest
+bench of each block once at four crossings of those ranges:
+
+- slow and cold, with fast passives
+- fast and hot, at the low supply
+- fast and hot, with slow passives
+- slow and hot, at the low supply
+
+The benches are ``startup`` for the bias, ``ota`` for the gain of the input OTA, ``ac`` for the
+corner frequency and the passband gain through the switches, and ``stability`` for both phase
+margins. The two crossings that change the passives are corners of ``crossings/lowpass.toml``,
+which includes the filter's configuration and adds only those corners. CI runs the
+configurations in ``signoff/`` alone, so it is not changed. The other two crossings are locked
+corners with the supply or the temperature set by ``--at``. One crossing and bench alone is, for
+example, ``make crossing_ss_cold_bcs_ac``. ``make crossings`` writes its table after every run
+and fails when a row misses or is not printed.
+
+.. include:: records/crossings.rst

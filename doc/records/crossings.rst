@@ -1,0 +1,1 @@
+Not run on the current circuit yet. ``make crossings`` writes this table.
