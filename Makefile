@@ -4,12 +4,14 @@ BENCHES := ac noise offset trim_sweep supply ota stability startup system logic
 PYTHON ?= python3
 
 # Mismatch records, outside CI
-RECORDS := offset_tt offset_ff_hot trim_sweep_ff_hot
+RECORDS := offset_tt offset_ff_hot trim_sweep_ff_hot trim_points_tt trim_points_ff_hot
 RECORD_RUNS := $(RECORDS:%=record_%)
 RECORD_CORES := 6
 record_offset_tt := offset --corner tt --samples 32
 record_offset_ff_hot := offset --corner ff_hot --samples 32
 record_trim_sweep_ff_hot := trim_sweep --corner ff_hot --samples 24
+record_trim_points_tt := trim_sweep --corner tt --samples 2 --at all_points=1
+record_trim_points_ff_hot := trim_sweep --corner ff_hot --samples 2 --at all_points=1
 record_command = signoff sim $(CONFIG) $(record_$*) -j $(RECORD_CORES) --out build/records/$*
 
 # Crossings of the specification's ranges, outside CI

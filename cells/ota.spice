@@ -30,31 +30,31 @@ XRbias_sink nbias vss vss rppd w=0.5u l=180u b=0 $ 94 mV at 1 uA
 * PMOS bias branch
 XMpbias_sink vcp ibias npbias vss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ one unit, 0.25 uA
 XRpbias_sink npbias vss vss rppd w=0.5u l=720u b=0 $ four times the sink resistor
-XRpbias vdd pbias_top vss rppd w=0.5u l=1352u b=0 $ eight times the folding resistor, same drop
-XMpbias vbp vbp pbias_top vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ one folding unit at 0.25 uA
+XRpbias vdd pbias_top vss rppd w=0.5u l=1128u b=0 $ eight times the folding resistor, same drop
+XMpbias vbp vbp pbias_top vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ one folding unit at 0.25 uA
 XRpcascode vbp vcp vss rppd w=0.5u l=1400u b=0 $ 0.18 V below vbp, which splits the headroom at ff_hot between the folding source and the output cascode
 
 * NMOS cascode bias
-XRncascode_top vdd ncascode_top vss rppd w=0.5u l=1352u b=0
-XMncascode_source vcn vbp ncascode_top vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 0.25 uA copy of the PMOS bias
+XRncascode_top vdd ncascode_top vss rppd w=0.5u l=1128u b=0
+XMncascode_source vcn vbp ncascode_top vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 0.25 uA copy of the PMOS bias
 XMncascode_diode vcn vcn ncascode_bottom vss sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ output cascode density at a quarter of its current
-XRncascode ncascode_bottom vss vss rppd w=0.5u l=2100u b=0 $ 0.27 V, sink drop plus 0.18 V of sink VDS
+XRncascode ncascode_bottom vss vss rppd w=0.5u l=1790u b=0 $ 0.23 V, sink drop plus 0.14 V of sink VDS
 
 * folding sources, fixed part
-XRfoldp vdd topp vss rppd w=1.5u l=507u b=0 $ 0.18 V at 2 uA, gm R near 2 like the input pair, 760 um2 as for R_S
-XRfoldn vdd topn vss rppd w=1.5u l=507u b=0
-XMfoldp foldp vbp topp vdd sg13_lv_pmos w=4u l=4u ng=1 m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 2.0 uA, eight units, 128 um2 against load offset
-XMfoldn foldn vbp topn vdd sg13_lv_pmos w=4u l=4u ng=1 m=8 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XRfoldp vdd topp vss rppd w=1.5u l=423u b=0 $ 0.15 V at 2 uA, gm R near 2 like the input pair, 630 um2 against drift
+XRfoldn vdd topn vss rppd w=1.5u l=423u b=0
+XMfoldp foldp vbp topp vdd sg13_lv_pmos w=8u l=4u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 2.0 uA, eight units, 256 um2 against load offset, wide for a low VSDsat at 105 C
+XMfoldn foldn vbp topn vdd sg13_lv_pmos w=8u l=4u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * folding sources, common-mode part
 XRcmp vdd cmtopp vss rppd w=1u l=1352u b=0 $ 0.18 V at 0.5 uA, so mismatch is a VT step over 350 kohm
 XRcmn vdd cmtopn vss rppd w=1u l=1352u b=0
-XMcmp foldp cmfb cmtopp vdd sg13_lv_pmos w=1u l=4u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 0.5 uA nominal, twice the cmfb load
-XMcmn foldn cmfb cmtopn vdd sg13_lv_pmos w=1u l=4u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMcmp foldp cmfb cmtopp vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ 0.5 uA nominal, twice the cmfb load, short for a low VSDsat at 105 C
+XMcmn foldn cmfb cmtopn vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * output cascodes
-XMpcascp outn vcp foldp vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ low density, so the folding node sits high
-XMpcascn outp vcp foldn vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMpcascp outn vcp foldp vdd sg13_lv_pmos w=16u l=2u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ low density, so the folding node sits high and VSDsat is low
+XMpcascn outp vcp foldn vdd sg13_lv_pmos w=16u l=2u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
 XMncascp outp vcn sinkp vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 1 uA
 XMncascn outn vcn sinkn vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
@@ -77,7 +77,7 @@ XRcm_tailn ncm_tailn vss vss rppd w=0.5u l=720u b=0
 * common-mode loads
 XMsense_x sense_x sense_x vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XRcmfb vdd cmfb_top vss rppd w=0.5u l=1352u b=0 $ same drop as the common-mode part, so 0.25 uA here gives 0.5 uA there
-XMcmfb cmfb cmfb cmfb_top vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMcmfb cmfb cmfb cmfb_top vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * The degenerated load alone puts a pole near 2 MHz on cmfb, and two OTAs on one node pair
 * cross over there too. Bypassing its resistor above 100 kHz lifts that pole to the diode's gm.

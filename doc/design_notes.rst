@@ -65,9 +65,9 @@ Co-simulation runs once a process
 Gmin stepping at every code of a DC sweep
    The kit's models have no Newton limiting, so each change of the code, which swings the
    buffers and the DAC switches from rail to rail, fell back to gmin stepping and took about
-   2 s. A sweep of 511 codes took 17 minutes. The trim sweep now steps through the codes in a
-   transient, 10 us a code, and checks the staircase against operating points at codes 0 and
-   170. A ramp of the code through smooth logic levels, and a staircase with 100 ns edges, both
+   2 s. A sweep of 511 codes took 17 minutes. The trim sweep therefore steps through the codes in
+   a transient and checks the staircase against operating points (see the staircase note below).
+   A ramp of the code through smooth logic levels, and a staircase with 100 ns edges, both
    stopped with a time step too small after a few tens of codes. A staircase with 1 ns edges, as
    fast as the logic's own, runs through.
 
@@ -103,6 +103,76 @@ Time of one system run at ss_cold
 
 Operating point of the stability bench
    At tt and ss_cold the stability bench's operating point converged only by ngspice's transient
-   fallback, which signoff notes because a node may then float. The phase margins it gives there
-   (62 and 65 degrees) have not been checked against an operating point that converges
-   directly, and the cause is not found yet.
+   fallback. The bench included the sources but not the code lines, so the sign and code inputs
+   of the kit buffers floated and only the transient could settle them. The bench now includes
+   the code sources like every other filter bench, and its operating point converges by dynamic
+   gmin stepping at every corner.
+
+Trim voltage drifted with temperature
+   The trim voltage at full code rose 4.1 % from 27 C to 105 C and fell 1.2 % to -40 C (tt), so a
+   part trimmed near the edge of the range drifted up to 8.8 uV/C from the trim alone. Three
+   causes added up. The 1.28 nA DAC units lost 1 to 1.4 % of their current to the drain
+   junctions of the unit and its cascode at 105 C. The one-stage reference amplifier left the
+   reference node 0.3 to 1 % below vref, and that error moved by 0.3 to 0.5 %. The NMOS pair had
+   its body on vss, so the source step reached the input multiplied by the slope factor n, which
+   moved by 1 to 1.4 %. We now feed the DACs into a tap one resistor unit above M, so a unit
+   carries 20.2 nA for the same 60 uV step, and R_REF is 34 of those units. An off copy of the 98
+   reference cascodes takes the cascodes' junction leakage from the reference branch. The
+   reference amplifier has a second stage, which leaves the node within 0.02 % of vref. Each
+   input device sits in its own isolated p-well tied to its source. What remains is the pull of
+   the drain on VGS: the trim steps the sources while the drains stay on the fold nodes, and VGS
+   at constant current moves by 1.5 to 2.5 % of VDS, more at 105 C where VDS is smaller. Input
+   devices of L = 8 um rather than 4 um lowered that part by a fifth. The trim sweep prints the
+   temperature coefficient at full code (``trim_tc_cold_ppm`` and ``trim_tc_hot_ppm``).
+
+The kit's isolated-well diode stalled temperature sweeps
+   With the kit's ``isolbox`` device on each input device's well, every DC sweep of the
+   temperature at tt and ss_cold failed with a time step too small, and removing parts of its
+   diode set only made it slower. Each well is now its estimated junction capacitance to vdd
+   (``cparasitic``, 0.42 pF for a 44 by 14 um well). The kit's model gives the well about 1 pA of
+   leakage at 105 C, which is left out.
+
+Source-following cascode gates over-corrected
+   To keep the input devices' VDS equal at the trim, we tied each output cascode's gate to its
+   own side's tap, so the fold nodes followed the sources. The error moved to the folding
+   sources' output conductance and changed sign (-1.3 % at 27 C), and its temperature
+   coefficient to -40 C grew to 175 ppm/K. With the gates on the sources instead, the operating
+   point needed the transient fallback. We dropped it and lengthened the input devices.
+
+Staircase read before the filter settled
+   The trim sweep read each code 9 us after its edge, when the filter's own step response is
+   still 2.5 % above its final value (the second lobe of the Butterworth response decays with
+   about 2.5 us). Every plateau carried the tails of the steps before it, so a step whose
+   history differed, at the sign change or the large bits, was read 2 to 3 uV off its operating
+   points. Each code is now held 20 us and read after 18 us, and every major transition (plus
+   and minus 63/64, 127/128, 191/192 and the sign change) must agree with operating points within
+   2 uV, which the runs meet by 0.3 uV at most.
+
+Minimum steering switches starved the MSB at ss with low resistors
+   At ss, -40 C and 1.08 V with the low resistor corner, the crossing run of the ``ac`` bench gave
+   a passband gain of -0.59 dB and G1/G3 = 0.934. The idle DAC's MSB sends 2.9 uA to the M
+   sink's diode through one minimum switch whose source sits near 0.4 V, where its gate keeps
+   only 0.11 V over threshold. The switch saturated at 2.5 uA, the MSB's cascode fell out of
+   saturation, and the sink took back less than the active DAC put in. The switches of bits 5,
+   6 and 7 are now 0.6, 1.2 and 2.4 um wide.
+
+The M sink ran short at ss_cold
+   The M sink's output sits on M, 0.3 V at ss_cold and 0.5 V at ff_hot, while its diode's drain
+   sits at its own gate. The drain's pull on VGS, as in the input pair, left the sink 1.7 % short
+   at ss_cold and 1.5 % long at ff_hot, which moved OTA1's pair current by 4 % against OTA3's. A
+   cascode does not fit under M at ss_cold. Devices of L = 16 um and 0.12 V of rppd degeneration
+   hold the difference to about 1.5 % of the sink, 3.5 % of the pair current at ss_cold, which
+   is G1/G3 about 1.2 % low.
+
+Input OTA gain at 105 C and 1.08 V with fast devices
+   The crossing of ff, 105 C and 1.08 V gave the input OTA 41.5 dB in place. The resistor drops
+   grow with the PTAT bias to 0.23 V over each folding source and 0.12 V under each sink, and the
+   devices need 0.15 to 0.16 V each at 105 C, so the upper half of the folded cascode lacked
+   about 15 mV with the output at vcm. The common-mode feedback ran out of range trying, and x1
+   sat 137 mV below vcm with both cascodes in triode. Wider or shorter common-mode sources alone,
+   and common-mode resistors of half or three quarters the length, left the gain at 44.1 to
+   44.6 dB, and the shorter resistors cost 10 degrees of phase margin. The fix takes headroom
+   from the folding branch. Its resistor now drops 0.15 V rather than 0.18 V, the folding
+   sources are 8 um wide rather than 4 um and the output cascodes 16 um rather than 8 um, so
+   both need less VSD, the NMOS cascode bias sits 40 mV lower to share the sinks' spare VDS, and
+   the common-mode sources are 1 um long. The crossing now gives 51.6 dB.
