@@ -37,6 +37,7 @@ class Limit:
         self.stretch = entry.get("stretch", False)
         self.sampled = "samples" in entry
         self.swept = set(entry.get("at", {})) - {"vdd", "temp"}
+        self.everywhere = "corners" not in entry and "at" not in entry
         if self.low is None and self.high is None:
             raise RecordError(f"row {self.name} has neither min nor max")
 
@@ -273,9 +274,12 @@ def crossing_lines(runs, configuration):
         for (bench, condition), printed in benches.items():
             texts = []
             met = True
-            # a row with its own parameters runs only where they are set
+            # A row that names its corners or its conditions runs only there, so it is judged
+            # where it was printed; every other row of the bench must be printed at every crossing.
             swept = {word.split("=")[0] for word in condition.split()[1:]} - {"vdd", "temp"}
-            for limit in (limit for limit in limits.values() if limit.bench == bench and limit.swept == swept):
+            wanted = [limit for limit in limits.values() if limit.bench == bench
+                      and (limit.name in printed or (limit.everywhere and limit.swept == swept))]
+            for limit in wanted:
                 if limit.name not in printed:
                     texts.append(f"{limit.name} not printed ({limit.text()}), missed")
                     met = False
