@@ -5,8 +5,8 @@
 * beta multiplier core, 1 uA a branch
 * The NMOS pair runs in weak inversion with an 8:1 ratio, so the current is n UT ln(8) / R_B
 * and a device's gm = I / (n UT) tracks 1 / R_B, like the OTAs' rppd degeneration.
-XMcore1 nbias nbias vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
-XMcore2 pgate nbias core_source vss sg13_lv_nmos w=160u l=2u ng=8 as=48p ad=48p ps=320.6u pd=320.6u
+XMcore1 nbias nbias vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ fingers of 10 um, the kit's widest
+XMcore2 pgate nbias core_source vss sg13_lv_nmos w=160u l=2u ng=16 as=33.4p ad=30.4p ps=186.7u pd=166.1u
 XRcore core_source vss vss rppd w=0.5u l=142u b=0
 XMcore3 pgate pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 XMcore4 nbias pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
@@ -15,8 +15,12 @@ XMcore4 nbias pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u
 * kick sits high while the core is off and pumps current from pgate into nbias. Once the
 * core runs, the nbias copy pulls kick to vss and only the weak pull-up is left. Its gate
 * sits on vcm rather than vss, which keeps it near 30 nA.
-XMpull_up kick vcm vdd vdd sg13_lv_pmos w=0.5u l=50u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
-XMsense kick nbias vss vss sg13_lv_nmos w=20u l=2u ng=1 as=6p ad=6p ps=40.6u pd=40.6u
+XMpull_up1 pull_up1 vcm vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u $ five in series act as one 50 um long, past the kit's 10 um
+XMpull_up2 pull_up2 vcm pull_up1 vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMpull_up3 pull_up3 vcm pull_up2 vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMpull_up4 pull_up4 vcm pull_up3 vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMpull_up5 kick vcm pull_up4 vdd sg13_lv_pmos w=0.5u l=10u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u
+XMsense kick nbias vss vss sg13_lv_nmos w=20u l=2u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
 XMstart pgate kick nbias vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * tail reference, 1 uA in a degenerated diode
@@ -44,8 +48,9 @@ XMbias2 ibias2 pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6
 XMbias3 ibias3 pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 XMbias4 ibias4 pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
-* DAC reference amplifier bias, 0.5 uA (double length)
-XMbias_ref ibias_ref pgate vdd vdd sg13_lv_pmos w=8u l=16u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* DAC reference amplifier bias, 0.5 uA
+XMbias_ref_top bias_ref_upper pgate vdd vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ two core devices in series
+XMbias_ref ibias_ref pgate bias_ref_upper vdd sg13_lv_pmos w=8u l=8u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 
 * vcm divider, 2 uA, six 50 kohm units a half, interleaved
 XRtop1 vdd top1 vss rppd w=0.5u l=96u b=0

@@ -7,8 +7,8 @@
 * factor n, which moves 1 to 1.5 % between 27 C and either end of the range. The drain still
 * pulls on VGS, so the trim reaches the input 1.5 to 2 % larger than the step, and less so
 * for longer devices.
-XM1 foldp inp sl sl sg13_lv_nmos w=40u l=8u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ weak inversion at 1.5 uA, 320 um2 for offset, 1/f and the drain's pull on VGS
-XM2 foldn inn sr sr sg13_lv_nmos w=40u l=8u ng=1 as=12p ad=12p ps=80.6u pd=80.6u $ inp high pulls foldp down, so outp rises
+XM1 foldp inp sl sl sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ weak inversion at 1.5 uA, 320 um2 for offset, 1/f and the drain's pull on VGS
+XM2 foldn inn sr sr sg13_lv_nmos w=40u l=8u ng=4 as=10.6p ad=7.6p ps=62.1u pd=41.5u $ inp high pulls foldp down, so outp rises
 * The kit's isolbox diode stalled every DC sweep of temperature, so each well is its junction
 * capacitance here. The kit's model gives the well about 1 pA of leakage at 105 C.
 Xwell_l sl vdd cparasitic c=420f $ junction of a 44 by 14 um isolated well below 1 V
@@ -53,8 +53,8 @@ XMcmp foldp cmfb cmtopp vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 as=0.3p ad=0.3p ps=2
 XMcmn foldn cmfb cmtopn vdd sg13_lv_pmos w=1u l=1u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * output cascodes
-XMpcascp outn vcp foldp vdd sg13_lv_pmos w=16u l=2u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u $ low density, so the folding node sits high and VSDsat is low
-XMpcascn outp vcp foldn vdd sg13_lv_pmos w=16u l=2u ng=1 as=4.8p ad=4.8p ps=32.6u pd=32.6u
+XMpcascp outn vcp foldp vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u $ low density, so the folding node sits high and VSDsat is low
+XMpcascn outp vcp foldn vdd sg13_lv_pmos w=16u l=2u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XMncascp outp vcn sinkp vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 1 uA
 XMncascn outn vcn sinkn vss sg13_lv_nmos w=4u l=2u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 

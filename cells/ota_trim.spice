@@ -25,16 +25,17 @@ XMref_tail ref_tail ref_tail_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=2 as=0.6
 XMref_second_load ref_drive ref_tail_gate vdd vdd sg13_lv_pmos w=2u l=4u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.25 uA for the second stage
 
 * reference amplifier, PMOS pair for the 0.2 V input and a common-source second stage
-XMref_in_sense ref_mirror ref_sense ref_tail vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ sense on the diode side, the second stage inverts
-XMref_in_vref ref_first vref ref_tail vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XMref_load_diode ref_mirror ref_mirror vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMref_load ref_first ref_mirror vss vss sg13_lv_nmos w=1u l=8u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
-XMref_second ref_drive ref_first vss vss sg13_lv_nmos w=1u l=8u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ load density at twice the current, so ref_first sits at the diode's level
+XMref_in_sense ref_mirror ref_sense ref_tail vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ sense on the diode side, the second stage inverts; 32 um2 against offset, which scales every step
+XMref_in_vref ref_first vref ref_tail vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMref_load_diode ref_mirror ref_mirror vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 32 um2, the larger share of the offset
+XMref_load ref_first ref_mirror vss vss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XMref_second ref_drive ref_first vss vss sg13_lv_nmos w=4u l=8u ng=1 m=2 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ load density at twice the current, so ref_first sits at the diode's level
 XCref_compensation ref_node ref_first cap_cmim w=20u l=20u $ 0.6 pF Miller capacitor through the follower, so no right-half-plane zero
 
 * reference branch, I_REF = VREF / R_REF through the diode whose gate feeds the DACs
-XMref_unit dac_gate dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=98 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 98 DAC units carry I_REF, 20.2 nA a unit
-XMref_pass dac_gate ref_drive ref_node vss sg13_lv_nmos w=20u l=1u ng=1 as=6p ad=6p ps=40.6u pd=40.6u $ wide for a low VGS, the loop drives this follower and not the DAC gate line
+XMref_unit_top ref_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=98 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 98 DAC units carry I_REF, 20.2 nA a unit
+XMref_unit dac_gate dac_gate ref_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=98 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMref_pass dac_gate ref_drive ref_node vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ wide for a low VGS, the loop drives this follower and not the DAC gate line
 * Each DAC path gains the leakage of its cascode's two junctions at 105 C. An off copy of the
 * 98 cascodes, with its source on the gate line and its drain on R_REF, takes the same leakage
 * from the reference branch, so the units carry it less.
@@ -79,21 +80,27 @@ XRref34 ref33 vss vss rppd w=1.5u l=16.875u b=0
 
 * DAC cascode bias
 XMcascode_bias_sink dac_cascode ibias_ref vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.125 uA
-XMcascode_bias_unit cascode_bias_mid cascode_bias_mid vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit density, so the units below the cascodes see VSD equal to the reference diode's
+XMcascode_bias_unit_top cascode_bias_upper cascode_bias_mid vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit density, so the units below the cascodes see VSD equal to the reference diode's
+XMcascode_bias_unit cascode_bias_mid cascode_bias_mid cascode_bias_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMcascode_bias_diode dac_cascode dac_cascode cascode_bias_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=6 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode density
 
 * M sink
 * The DAC that does not carry the code sends its full scale, and a second half unit, into the
 * sink's diode, so the sink takes from M exactly what the active DAC and the first half unit
 * put into the tail. OTA1's pair then carries OTA3's current at every code.
-* M sits at 0.3 V at ss_cold, too low for a cascode, so the mirror is long and degenerated
-* by 0.12 V to keep the output's lower VDS from costing more than about 1 %.
-XMsink_diode sink_input sink_input sink_diode_source vss sg13_lv_nmos w=4u l=16u ng=1 m=16 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ 5.2 uA, 1:1 with the M sink
-XRsink_diode sink_diode_source vss vss rppd w=1.5u l=135u b=0 $ 0.12 V, keeps the mirror a resistor ratio
-XMsink tail sink_input sink_source vss sg13_lv_nmos w=4u l=16u ng=1 m=16 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XRsink sink_source vss vss rppd w=1.5u l=135u b=0
-XMsink_half_top sink_half_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two units in series make the half unit
-XMsink_half_bottom sink_half_source dac_gate sink_half_mid vdd sg13_lv_pmos w=2u l=16u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* M sits at 0.3 V at ss_cold, too low for a cascode, so each side is a self-cascode: a wide
+* short device over a narrow long one on the same gate. The lower device's VDS then hardly
+* follows M, which moves from 0.3 V at ss_cold to 0.5 V at ff_hot.
+XMsink_diode_top sink_input sink_input sink_diode_mid vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 32 times the lower device's W/L, so it sits 0.1 V above
+XMsink_diode sink_diode_mid sink_input sink_diode_source vss sg13_lv_nmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 5.2 uA, 1:1 with the M sink
+XRsink_diode sink_diode_source vss vss rppd w=1.5u l=68u b=0 $ 60 mV, keeps the mirror a resistor ratio
+XMsink_top tail sink_input sink_mid vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u
+XMsink sink_mid sink_input sink_source vss sg13_lv_nmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XRsink sink_source vss vss rppd w=1.5u l=68u b=0
+XMsink_half_1 sink_half_1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two units in series make the half unit
+XMsink_half_2 sink_half_2 dac_gate sink_half_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMsink_half_3 sink_half_3 dac_gate sink_half_2 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMsink_half_4 sink_half_source dac_gate sink_half_3 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMsink_half_cascode sink_input dac_cascode sink_half_source vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * logic complements
@@ -119,8 +126,10 @@ XMinv7_p code7_b code7 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.18p ad=0.18
 XMinv7_n code7_b code7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * half unit for rounding: to the tap opposite the active DAC while half_step is high, else to M
-XMhalf_top half_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two units in series carry half a unit
-XMhalf_bottom half_cascode_source dac_gate half_mid vdd sg13_lv_pmos w=2u l=16u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMhalf_1 half_1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two units in series carry half a unit
+XMhalf_2 half_2 dac_gate half_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMhalf_3 half_3 dac_gate half_2 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMhalf_4 half_cascode_source dac_gate half_3 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMhalf_cascode half dac_cascode half_cascode_source vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XShalf_l1 half half_step half_l vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XShalf_l2 half_l sign_b tap_l vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -129,78 +138,116 @@ XShalf_r2 half_r sign tap_r vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.0
 XShalf_m half half_step_b tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * DAC into tap_r, carries the code when sign is low
-* A unit is one 2 by 16 um device at 20 nA, where the drain junctions at 105 C leak about
-* a thousandth of it.
-XMr0 r0_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 32 um2 unit, so the MSB step keeps within 120 uV at ff_hot
+* A unit is two 2 by 8 um devices in series at 20 nA, as long as one of 16 um but inside the
+* kit's model range, and its drain junctions at 105 C leak about a thousandth of it.
+XMr0_top r0_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 32 um2 unit, so the MSB step keeps within 120 uV at ff_hot
+XMr0 r0_mid dac_gate r0_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr0_cascode r0 dac_cascode r0_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode, the tap follows VGS(T)
 XSr0 vss r0 tap_r tail sink_input code0 code0_b sign_b sign dac_steer w=0.3u $ minimum switches up to bit 4, 0.36 uA
-XMr1 r1_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr1_top r1_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr1 r1_mid dac_gate r1_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr1_cascode r1 dac_cascode r1_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr1 vss r1 tap_r tail sink_input code1 code1_b sign_b sign dac_steer
-XMr2 r2_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr2_top r2_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr2 r2_mid dac_gate r2_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr2_cascode r2 dac_cascode r2_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr2 vss r2 tap_r tail sink_input code2 code2_b sign_b sign dac_steer
-XMr3 r3_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr3_top r3_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr3 r3_mid dac_gate r3_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr3_cascode r3 dac_cascode r3_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr3 vss r3 tap_r tail sink_input code3 code3_b sign_b sign dac_steer
-XMr4 r4_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr4_top r4_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr4 r4_mid dac_gate r4_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr4_cascode r4 dac_cascode r4_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr4 vss r4 tap_r tail sink_input code4 code4_b sign_b sign dac_steer
-XMr5_0 r5_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr5_1 r5_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr5_0_top r5_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr5_0 r5_mid dac_gate r5_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr5_1_top r5_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr5_1 r5_mid dac_gate r5_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr5_cascode r5 dac_cascode r5_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr5 vss r5 tap_r tail sink_input code5 code5_b sign_b sign dac_steer w=0.6u
-XMr6_0 r6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_1 r6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_2 r6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_3 r6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_0_top r6_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_0 r6_mid dac_gate r6_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_1_top r6_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_1 r6_mid dac_gate r6_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_2_top r6_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_2 r6_mid dac_gate r6_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_3_top r6_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_3 r6_mid dac_gate r6_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr6_cascode r6 dac_cascode r6_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=64 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr6 vss r6 tap_r tail sink_input code6 code6_b sign_b sign dac_steer w=1.2u
-XMr7_0 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ the kit draws one width error for all m copies, so the large bits are instances of 16 units, drawn apart like the units
-XMr7_1 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_2 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_3 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_4 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_5 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_6 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_7 r7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_0_top r7_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ the kit draws one width error for all m copies, so the large bits are instances of 16 units, drawn apart like the units
+XMr7_0 r7_mid dac_gate r7_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_1_top r7_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_1 r7_mid dac_gate r7_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_2_top r7_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_2 r7_mid dac_gate r7_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_3_top r7_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_3 r7_mid dac_gate r7_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_4_top r7_upper4 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_4 r7_mid dac_gate r7_upper4 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_5_top r7_upper5 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_5 r7_mid dac_gate r7_upper5 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_6_top r7_upper6 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_6 r7_mid dac_gate r7_upper6 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_7_top r7_upper7 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_7 r7_mid dac_gate r7_upper7 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr7_cascode r7 dac_cascode r7_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=128 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr7 vss r7 tap_r tail sink_input code7 code7_b sign_b sign dac_steer w=2.4u $ 2.9 uA at ss with the low resistor corner, within 30 mV
 
 * DAC into tap_l, carries the code when sign is high
-XMl0 l0_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl0_top l0_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl0 l0_mid dac_gate l0_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl0_cascode l0 dac_cascode l0_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl0 vss l0 tap_l tail sink_input code0 code0_b sign sign_b dac_steer w=0.3u $ minimum switches up to bit 4, 0.36 uA
-XMl1 l1_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl1_top l1_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl1 l1_mid dac_gate l1_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl1_cascode l1 dac_cascode l1_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl1 vss l1 tap_l tail sink_input code1 code1_b sign sign_b dac_steer
-XMl2 l2_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl2_top l2_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl2 l2_mid dac_gate l2_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl2_cascode l2 dac_cascode l2_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl2 vss l2 tap_l tail sink_input code2 code2_b sign sign_b dac_steer
-XMl3 l3_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl3_top l3_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl3 l3_mid dac_gate l3_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl3_cascode l3 dac_cascode l3_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl3 vss l3 tap_l tail sink_input code3 code3_b sign sign_b dac_steer
-XMl4 l4_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl4_top l4_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl4 l4_mid dac_gate l4_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl4_cascode l4 dac_cascode l4_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl4 vss l4 tap_l tail sink_input code4 code4_b sign sign_b dac_steer
-XMl5_0 l5_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl5_1 l5_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl5_0_top l5_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl5_0 l5_mid dac_gate l5_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl5_1_top l5_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl5_1 l5_mid dac_gate l5_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl5_cascode l5 dac_cascode l5_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl5 vss l5 tap_l tail sink_input code5 code5_b sign sign_b dac_steer w=0.6u
-XMl6_0 l6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_1 l6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_2 l6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_3 l6_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_0_top l6_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_0 l6_mid dac_gate l6_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_1_top l6_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_1 l6_mid dac_gate l6_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_2_top l6_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_2 l6_mid dac_gate l6_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_3_top l6_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_3 l6_mid dac_gate l6_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl6_cascode l6 dac_cascode l6_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=64 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl6 vss l6 tap_l tail sink_input code6 code6_b sign sign_b dac_steer w=1.2u
-XMl7_0 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_1 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_2 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_3 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_4 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_5 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_6 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_7 l7_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=16u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_0_top l7_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_0 l7_mid dac_gate l7_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_1_top l7_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_1 l7_mid dac_gate l7_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_2_top l7_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_2 l7_mid dac_gate l7_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_3_top l7_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_3 l7_mid dac_gate l7_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_4_top l7_upper4 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_4 l7_mid dac_gate l7_upper4 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_5_top l7_upper5 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_5 l7_mid dac_gate l7_upper5 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_6_top l7_upper6 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_6 l7_mid dac_gate l7_upper6 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_7_top l7_upper7 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_7 l7_mid dac_gate l7_upper7 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl7_cascode l7 dac_cascode l7_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=128 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl7 vss l7 tap_l tail sink_input code7 code7_b sign sign_b dac_steer w=2.4u $ 2.9 uA at ss with the low resistor corner, within 30 mV
 
