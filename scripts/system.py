@@ -47,13 +47,14 @@ def deck(bench, folder):
 
 
 def simulate(path):
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=subprocess.STDOUT)
+    # ngspice writes its notes to stderr, unbuffered, so a shared file can split a printed line.
+    log, notes = path.with_suffix(".log"), path.with_suffix(".err")
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
-    found = FAILURE.search(text)
+    found = FAILURE.search(text) or FAILURE.search(notes.read_text(errors="replace"))
     if done.returncode or found:
-        raise SimulationError(f"{path.name}: {found[0] if found else f'exit code {done.returncode}'}; see {log}")
+        raise SimulationError(f"{path.name}: {found[0] if found else f'exit code {done.returncode}'}; see {log} and {notes}")
     return text
 
 
