@@ -19,18 +19,21 @@ binary search finds in test mode.
    [ constant-gm bias + start-up ] --> OTA tails and biases     [ vcm divider ] --> vcm
 ```
 
-Four folded-cascode OTAs with their own common-mode feedback form a two-integrator loop. OTA1
-carries the constant-resistance tail offset generator: two cascoded 8-bit PMOS current DACs push
-current into the source nodes of its split rppd tail resistor, so the trim voltage is a current
-referred to vref times a ratio of like resistors. The design is described in
-`doc/design_review.rst` (findings of the plan's review and where each is checked),
-`doc/design_notes.rst` (failures met and their fixes) and `doc/datasheet.rst` (ports and figures).
+Four folded-cascode OTAs with their own common-mode feedback form a two-integrator loop. Each
+input device sits in its own isolated p-well tied to its source. OTA1 carries the
+constant-resistance tail offset generator: two cascoded 8-bit PMOS current DACs push current into
+taps one resistor unit above the tail node of its split rppd tail resistor, so the trim voltage
+is vref times a ratio of like resistor units and a count of DAC units. The DAC that does not
+carry the code sets the sink that takes the DAC current out of the tail again. The design is
+described in `doc/design_review.rst` (findings of the reviews and where each is checked),
+`doc/design_notes.rst` (failures met and their fixes), `doc/records.rst` (runs too long for CI)
+and `doc/datasheet.rst` (ports and figures).
 
 | file | block |
 |---|---|
 | `cells/bias.spice` | constant-gm bias with start-up, OTA tails and biases, vcm divider |
 | `cells/ota.spice` | folded-cascode OTA with CMFB (OTA2, OTA3, OTA4) |
-| `cells/ota_trim.spice` | OTA1 with the trim DACs, the M sink and the reference loop |
+| `cells/ota_trim.spice` | OTA1 with the trim DACs, their steering cells, the M sink and the reference loop |
 | `cells/sw_test.spice` | input, test-mode and x1 reset switches |
 | `cells/latch.spice` | StrongARM comparator with a set-reset latch |
 | `cells/lowpass.spice` | top level with the integrating capacitors and the kit buffers |
@@ -91,4 +94,6 @@ and the tests with
     make test
 
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration
-in `signoff/`. `make BENCH CORNER=ss_cold` runs one bench at one corner.
+in `signoff/`. `make BENCH CORNER=ss_cold` runs one bench at one corner. `make records` and
+`make crossings` run the mismatch records and the crossings of the specification's ranges, which
+are too long for CI, and write their tables into `doc/records/`.
