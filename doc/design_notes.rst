@@ -160,9 +160,17 @@ The M sink ran short at ss_cold
    The M sink's output sits on M, 0.3 V at ss_cold and 0.5 V at ff_hot, while its diode's drain
    sits at its own gate. The drain's pull on VGS, as in the input pair, left the sink 1.7 % short
    at ss_cold and 1.5 % long at ff_hot, which moved OTA1's pair current by 4 % against OTA3's. A
-   cascode does not fit under M at ss_cold. Devices of L = 16 um and 0.12 V of rppd degeneration
-   hold the difference to about 1.5 % of the sink, 3.5 % of the pair current at ss_cold, which
-   is G1/G3 about 1.2 % low.
+   cascode does not fit under M at ss_cold, and longer devices with 0.12 V of degeneration cut
+   the error only to 1.5 %. Each side is now a self-cascode, an 8 by 1 um device over a 2 by 8 um
+   device on the same gate, so the lower device's VDS hardly follows M. OTA1's pair is within
+   -1.9 % of OTA3's at ss_cold and +0.8 % at ff_hot, and G1/G3 within 0.7 %.
+
+Devices outside the kit's model range
+   The kit fits its MOS models for L of 0.13 to 10 um and fingers of 0.15 to 10 um. The DAC units,
+   the reference diode and the bias stack were 16 um long, the start-up pull-up 50 um, and the
+   input pair, the bias core and the reference follower had fingers of 20 to 40 um. The units are
+   now two 2 by 8 um devices in series, the pull-up five 10 um devices, and the wide devices have
+   10 um fingers. ``tests/test_model_range.py`` checks every cell.
 
 Input OTA gain at 105 C and 1.08 V with fast devices
    The crossing of ff, 105 C and 1.08 V gave the input OTA 41.5 dB in place. The resistor drops
