@@ -58,8 +58,39 @@ The search ends 147 cycles after the start edge (5.9 ms at 25 kHz), when ``trim_
 the filter returns to normal mode with the code held.
 
 The trim voltage is proportional to vref, so vref must stay at its trim value in operation. A
-1 % error of vref moves the offset by 1 % of the trim voltage, up to about 170 uV at full code.
+1 % error of vref moves the offset by 1 % of the trim voltage, up to about 155 uV at full code.
 The code load of a stored code after power-up is not built yet.
+
+Trim
+----
+
+The two DACs of the input OTA push their current into taps one resistor unit above the tail
+node, so a step is a DAC unit's current times one rppd unit. The reference current is vref over
+34 of the same units, and it flows through 98 DAC units, so a step is vref / (34 x 98), 60 uV at
+vref = 0.200 V, whatever the sheet resistance and its temperature. The input devices sit in
+isolated p-wells tied to their sources, so the pair's slope factor does not scale the trim. Their
+drains stay on the fold nodes while the trim steps the sources, and that pull of the drain on
+VGS makes the trim reach the input about 1.5 to 2 % larger than the step, more at 105 C, which is
+what remains of its temperature coefficient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - step, nominal
+     - 60.0 uV at vref = 0.200 V
+     - design value
+   * - full code
+     - FULL_CODE
+     - FULL_RUN
+   * - trim voltage at full code, 27 C to -40 C
+     - TC_COLD
+     - TC_RUN
+   * - trim voltage at full code, 27 C to 105 C
+     - TC_HOT
+     - TC_RUN
 
 Limits
 ------

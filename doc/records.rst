@@ -10,9 +10,13 @@ limit is written like one that meets it, and the target then fails.
 Mismatch
 --------
 
-``make records`` runs the three records one after another, each on 6 cores, and ``make -k
+``make records`` runs the five records one after another, each on 6 cores, and ``make -k
 records`` goes on past a run that misses a row. One record alone is ``make record_offset_tt``,
-``make record_offset_ff_hot`` or ``make record_trim_sweep_ff_hot``.
+``make record_offset_ff_hot``, ``make record_trim_sweep_ff_hot``, ``make record_trim_points_tt``
+or ``make record_trim_points_ff_hot``. The tables below came from ``make -k RECORD_CORES=4
+record_offset_tt record_offset_ff_hot record_trim_sweep_ff_hot`` and ``make -k -j 2
+RECORD_CORES=2 record_trim_points_tt record_trim_points_ff_hot``, run side by side on the
+committed circuit.
 
 Each table gives, for every row that the bench prints with samples, the worst sample by the
 row's own limit, the mean, the standard deviation of the samples (n - 1), and the mean less or
@@ -35,6 +39,19 @@ Trim sweep fast and hot
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 .. include:: records/trim_sweep_ff_hot.rst
+
+Trim steps against operating points
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The trim sweep reads its steps from a staircase in a transient and checks only the major
+transitions against operating points. These two records run the same bench with ``all_points``
+set, which takes an operating point at every one of the 511 codes, so ``trim_step_dc_agreement``
+is the worst of all 510 steps. They are ``make record_trim_points_tt`` and ``make
+record_trim_points_ff_hot``, two samples each.
+
+.. include:: records/trim_points_tt.rst
+
+.. include:: records/trim_points_ff_hot.rst
 
 Crossings
 ---------
