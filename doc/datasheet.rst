@@ -83,14 +83,14 @@ what remains of its temperature coefficient.
      - 60.0 uV at vref = 0.200 V
      - design value
    * - full code
-     - FULL_CODE
-     - FULL_RUN
-   * - trim voltage at full code, 27 C to -40 C
-     - TC_COLD
-     - TC_RUN
-   * - trim voltage at full code, 27 C to 105 C
-     - TC_HOT
-     - TC_RUN
+     - 15.4 to 15.7 mV
+     - ``trim_range_*`` and ``trim_full_mv``, CI run of the README
+   * - change of the trim voltage at full code, 27 C to -40 C
+     - 41 to 67 ppm/K
+     - ``trim_tc_cold_ppm``, CI run of the README, twelve samples
+   * - change of the trim voltage at full code, 27 C to 105 C
+     - 40 to 79 ppm/K
+     - ``trim_tc_hot_ppm``, CI run of the README, twelve samples
 
 Limits
 ------

@@ -41,39 +41,49 @@ and `doc/datasheet.rst` (ports and figures).
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone, whose `signoff run
-signoff/lowpass.toml` ended `SIGNOFF OPEN`. They were copied from that run's `spec/table.md`.
-Every analog figure is from the schematic view with estimated wire loads, since no layout is
-drawn yet. Mismatch rows take the worst of their fixed-seed samples at each corner. The rows and
-parts that are not built yet stand in `signoff/pending` with their reason.
+The figures come from one run of `.ci/run` on a clean clone of commit `eac6748`, whose `signoff
+run signoff/lowpass.toml` ended `SIGNOFF OPEN` with 22 of 26 items met, in 2002 s while four
+all-points trim records ran beside it. They were copied from that run's `spec/table.md`. Every
+analog figure is from the schematic view with estimated wire loads, since no layout is drawn yet.
+Mismatch rows take the worst of their fixed-seed samples at each corner. The rows and parts that
+are not built yet stand in `signoff/pending` with their reason. Runs with more samples and at the
+crossings of the specification's ranges are in `doc/records.rst`.
 
 | row | limit | worst | at | view |
 |---|---|---|---|---|
-| offset_after_trim | at most 500 uV | 293 uV | tt, sample 1 of 8 | schematic |
-| offset_drift | at most 3.5 uV/C | 3.10 uV/C | ff_hot, sample 1 of 8 | schematic |
-| offset_drift_stretch | at most 2 uV/C | 3.10 uV/C, missed (stretch) | ff_hot, sample 1 of 8 | schematic |
-| trim_range_down | at least 10 mV | 16.8 mV | ss_cold, sample 1 of 4 | schematic |
-| trim_range_up | at least 10 mV | 16.7 mV | ss_cold, sample 1 of 4 | schematic |
-| trim_step_mean | at most 80 uV | 70.2 uV | ff_hot, sample 3 of 4 | schematic |
-| trim_step_max | at most 120 uV | 109 uV | ff_hot, sample 1 of 4 | schematic |
+| offset_after_trim | at most 500 uV | 189 uV | ff_hot, sample 8 of 8 | schematic |
+| offset_drift | at most 3.5 uV/C | 1.41 uV/C | ff_hot, sample 8 of 8 | schematic |
+| offset_drift_stretch | at most 2 uV/C | 1.41 uV/C (stretch) | ff_hot, sample 8 of 8 | schematic |
+| trim_range_down | at least 10 mV | 15.5 mV | ss_cold, sample 4 of 4 | schematic |
+| trim_range_up | at least 10 mV | 15.4 mV | ss_cold, sample 2 of 4 | schematic |
+| trim_step_mean | at most 80 uV | 61.1 uV | ff_hot, sample 2 of 4 | schematic |
+| trim_step_max | at most 120 uV | 75.3 uV | ss_cold, sample 3 of 4 | schematic |
 | trim_search | at most 1 step | 0 steps | every sample | schematic and RTL |
-| corner_frequency | 65 to 135 kHz | 73.9 kHz (89.4 at tt, 109.6 at ff_hot) | ss_cold | schematic |
-| passband_gain | -1 to 1 dB | -0.022 dB | ss_cold | schematic |
-| alias_rejection_tt | at least 35 dB | 43.9 dB | tt | schematic and RTL |
-| output_noise | at most 150 uV rms | 58.4 uV rms | tt | schematic |
-| supply_current | at most 160 uA | 38.0 uA | tt | schematic |
-| input_ota_gain | at least 50 dB | 53.3 dB | ff_hot | schematic |
-| cmfb_phase_margin | at least 45 deg | 62.2 deg | tt | schematic |
-| dac_reference_phase_margin | at least 45 deg | 78.3 deg | ff_hot | schematic |
+| corner_frequency | 65 to 135 kHz | 75.7 kHz (112.1 at ff_hot) | ss_cold | schematic |
+| passband_gain | -1 to 1 dB | -0.068 dB | ss_cold | schematic |
+| alias_rejection_tt | at least 35 dB | 42.6 dB | tt | schematic and RTL |
+| output_noise | at most 150 uV rms | 60.2 uV rms | tt | schematic |
+| supply_current | at most 160 uA | 48.3 uA | tt | schematic |
+| input_ota_gain | at least 50 dB | 57.3 dB | ff_hot | schematic |
+| cmfb_phase_margin | at least 45 deg | 52.1 deg | ff_hot | schematic |
+| dac_reference_phase_margin | at least 45 deg | 68.5 deg | ff_hot | schematic |
 | bias_startup | at most 100 us | 4.1 us | ss_cold | schematic |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL |
 | model_agreement | at most 5 % | not measured, the model is not written yet | | |
 | logic_setup_slack, logic_hold_slack, logic_route | | not measured, the flow is not run yet | | |
 
-In the trim sweeps of that run the trim voltage at code 170 rises by about 0.14 mV from -40 C
-to 27 C and by about 0.5 mV from 27 C to 105 C (11.07, 11.21 and 11.72 mV in the first ff_hot
-sample). That is 6.6 uV/C above 27 C at code 170, so the drift of a part grows with its trim
-code. The cause is not found yet.
+Rows of our own, at the specification's limits or on our own checks:
+
+| row | limit | worst | at | view |
+|---|---|---|---|---|
+| offset_after_trim_range_edge | at most 500 uV | 123 uV | ss_cold, input held at +10 mV | schematic |
+| offset_drift_range_edge | at most 3.5 uV/C | 0.76 uV/C | ss_cold, input held at -10 mV | schematic |
+| trim_step_dc_agreement | at most 2 uV | 0.45 uV | ff_hot, sample 1 of 4 | schematic |
+| input_ota_gain_fast_hot_low_supply | at least 50 dB | 52.0 dB | ff, 105 C, 1.08 V | schematic |
+
+In the trim sweeps of that run the trim voltage at full code moves by 41 to 67 ppm/K from 27 C to
+-40 C and by 40 to 79 ppm/K from 27 C to 105 C (`trim_tc_cold_ppm` and `trim_tc_hot_ppm`, twelve
+samples over the three corners).
 
 ## Sign-off
 
