@@ -87,11 +87,11 @@ XMcascode_bias_diode dac_cascode dac_cascode cascode_bias_mid vdd sg13_lv_pmos w
 * M sink
 * The DAC that does not carry the code sends its full scale, and a second half unit, into the
 * sink's diode, so the sink takes from M exactly what the active DAC and the first half unit
-* put into the tail. OTA1's pair then carries OTA3's current at every code.
+* put into the tail. OTA1's pair then carries OTA3's current within 2 % at every code.
 * M sits at 0.3 V at ss_cold, too low for a cascode, so each side is a self-cascode: a wide
 * short device over a narrow long one on the same gate. The lower device's VDS then hardly
 * follows M, which moves from 0.3 V at ss_cold to 0.5 V at ff_hot.
-XMsink_diode_top sink_input sink_input sink_diode_mid vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 32 times the lower device's W/L, so it sits 0.1 V above
+XMsink_diode_top sink_input sink_input sink_diode_mid vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 32 times the lower device's W/L, which leaves the lower one about 0.1 V of VDS
 XMsink_diode sink_diode_mid sink_input sink_diode_source vss sg13_lv_nmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 5.2 uA, 1:1 with the M sink
 XRsink_diode sink_diode_source vss vss rppd w=1.5u l=68u b=0 $ 60 mV, keeps the mirror a resistor ratio
 XMsink_top tail sink_input sink_mid vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.4p ad=2.4p ps=16.6u pd=16.6u
