@@ -146,7 +146,8 @@ Staircase read before the filter settled
    history differed, at the sign change or the large bits, was read 2 to 3 uV off its operating
    points. Each code is now held 20 us and read after 18 us, and every major transition (plus
    and minus 63/64, 127/128, 191/192 and the sign change) must agree with operating points within
-   2 uV, which the runs meet by 0.3 uV at most.
+   2 uV. Records with an operating point at every code put the worst of all 510 steps at
+   0.86 uV (doc/records.rst).
 
 Minimum steering switches starved the MSB at ss with low resistors
    At ss, -40 C and 1.08 V with the low resistor corner, the crossing run of the ``ac`` bench gave

@@ -47,7 +47,10 @@ The trim sweep reads its steps from a staircase in a transient and checks only t
 transitions against operating points. These two records run the same bench with ``all_points``
 set, which takes an operating point at every one of the 511 codes, so ``trim_step_dc_agreement``
 is the worst of all 510 steps. They are ``make record_trim_points_tt`` and ``make
-record_trim_points_ff_hot``, two samples each.
+record_trim_points_ff_hot``, two samples each. In these runs the worst step of all 510 differs
+from its operating points by 0.86 uV at tt and 0.46 uV at ff_hot, so the staircase gives DC
+steps within the 2 uV that CI allows at the major transitions, where its own runs read at most
+0.45 uV.
 
 .. include:: records/trim_points_tt.rst
 
