@@ -184,4 +184,6 @@ Input OTA gain at 105 C and 1.08 V with fast devices
    from the folding branch. Its resistor now drops 0.15 V rather than 0.18 V, the folding
    sources are 8 um wide rather than 4 um and the output cascodes 16 um rather than 8 um, so
    both need less VSD, the NMOS cascode bias sits 40 mV lower to share the sinks' spare VDS, and
-   the common-mode sources are 1 um long. The crossing now gives 51.6 dB.
+   the common-mode sources are 1 um long. With the devices later brought inside the kit's model
+   range, the crossing gives 52.0 dB (row ``input_ota_gain_fast_hot_low_supply`` in the CI run
+   of the README).
