@@ -24,11 +24,28 @@ crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
 crossing_ff_hot_wcs := --corner ff_hot_wcs
 crossing_ss_hot_1v08 := --corner ss_cold --at temp=105
 
-.PHONY: all build test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS)
+.PHONY: all build layout extracted rules test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS)
 
-all: build
+all: build extracted
 
 build: build/logic/trim_ctrl.vvp
+
+# The trimmed input OTA, drawn from the kit's PCells
+layout: build/layout/ota_trim.gds
+
+build/layout/ota_trim.gds: layout/ota_trim.py layout/netlist.py cells/ota_trim.spice cells/ota_core.spice
+	$(PYTHON) layout/ota_trim.py
+
+# Latch-up ties and wide-line spacing, which the kit's deck leaves to the designer
+rules: build/layout/ota_trim.gds
+	$(PYTHON) layout/rules.py build/layout/ota_trim.gds
+
+# Magic's extraction with each row's parallel fingers as one device, which the filter's benches simulate
+extracted: build/layout/ota_trim.spice
+
+build/layout/ota_trim.spice: build/layout/ota_trim.gds layout/merge_parallel.py
+	signoff extract signoff/ota_trim.toml ota_trim -D extracted= --to build/extracted
+	$(PYTHON) layout/merge_parallel.py build/extracted/ota_trim.spice $@
 
 # The system bench's d_cosim loads this image.
 build/logic/trim_ctrl.vvp: rtl/trim_ctrl.sv rtl/trim_ctrl_cosim.sv
@@ -39,10 +56,10 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check pytest
 	$(PYTHON) -m pytest -q tests
 
-$(BENCHES): build
+$(BENCHES): build extracted
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
-signoff: build
+signoff: build extracted
 	signoff run $(CONFIG)
 
 clean:
@@ -52,7 +69,7 @@ clean:
 .NOTPARALLEL: records
 records: $(RECORD_RUNS)
 
-$(RECORD_RUNS): record_%: build
+$(RECORD_RUNS): record_%: build extracted
 	rm -rf doc/records/$*.rst build/records/$*
 	$(record_command); status=$$?; \
 	$(PYTHON) scripts/records.py --config $(CONFIG) --output doc/records/$*.rst \
@@ -68,7 +85,7 @@ crossings:
 
 define crossing_run
 command_crossing_$(1)_$(2) := signoff sim $(CROSSINGS_CONFIG) $(2) $(crossing_$(1)) -j 1 --out build/crossings/$(1)_$(2)
-crossing_$(1)_$(2): build
+crossing_$(1)_$(2): build extracted
 	rm -rf build/crossings/$(1)_$(2)
 	$$(command_crossing_$(1)_$(2))
 endef

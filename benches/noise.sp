@@ -14,11 +14,6 @@ setplot noise2
 let out_uv = onoise_total*1e6
 print out_uv
 
-* OTA1's upper tail resistor at 10 kHz, its share of the output density
-noise v(outp, outn) vdiff dec 1 10k 10k 1
-let tail_resistor_out_nv = 1e9*onoise_n.xdut.xcore.xota1.xcore.xrsl.nr1
-print tail_resistor_out_nv
-
 * the lone unit's density at 10 kHz against 4kTR; with no DC current it has no 1/f part
 alter iwitness acmag = 1
 ac lin 1 10k 10k

@@ -57,7 +57,7 @@ print best
 * so every point starts from a converged one: operating points from scratch at -40 C failed
 * now and then. The held input is part of the offset, which stands in for a part whose own
 * offset is that large. The option temp before each sweep only names its far end in the log.
-let vth_room = @n.xdut.xcore.xota1.xcore.xm1.nsg13_lv_nmos[vth]
+let vth_room = @n.xdut.xcore.xota3.xcore.xm1.nsg13_lv_nmos[vth]
 foreach neighbour 0 -1 1
   let code = best + $neighbour
   if abs(code) le 255
@@ -66,7 +66,7 @@ foreach neighbour 0 -1 1
       option temp=$side
       if $side lt 0
         dc vdiff $&low_input $&high_input 1m temp 27 -40 -6.7
-        let vth_cold = @n.xdut.xcore.xota1.xcore.xm1.nsg13_lv_nmos[vth]
+        let vth_cold = @n.xdut.xcore.xota3.xcore.xm1.nsg13_lv_nmos[vth]
       else
         dc vdiff $&low_input $&high_input 1m temp 27 105 7.8
       end

@@ -31,11 +31,12 @@ Vsignal_n signal_n 0 dc 0 ac -0.5
 .control
 op
 let input_cm_mv = 1e3*(0.5*(v(in1p) + v(in1n)) - v(vcm))
-let margin_p = @n.xota1.xcore.xm1.nsg13_lv_nmos[vds] - @n.xota1.xcore.xm1.nsg13_lv_nmos[vdss]
-let margin_n = @n.xota1.xcore.xm2.nsg13_lv_nmos[vds] - @n.xota1.xcore.xm2.nsg13_lv_nmos[vdss]
-let input_vds_margin_mv = 1e3*(margin_p + (margin_n - margin_p)*(margin_n lt margin_p))
+* the input devices are drawn, so their VDS comes from nets
+let vds_p = v(xota1.foldp) - v(xota1.sl)
+let vds_n = v(xota1.foldn) - v(xota1.sr)
+let input_vds_mv = 1e3*(vds_p + (vds_n - vds_p)*(vds_n lt vds_p))
 let tail_vds_mv = 1e3*v(tail1)
-print input_cm_mv input_vds_margin_mv tail_vds_mv
+print input_cm_mv input_vds_mv tail_vds_mv
 
 ac dec 10 1 10meg
 let gain = mag((v(x1p) - v(x1n))/(v(in1p) - v(in1n)))

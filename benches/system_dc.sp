@@ -32,7 +32,7 @@ let out_high = 1
 let best = 0
 
 op
-let witness_delvto_uv = 1e6*@n.xdut.xcore.xota1.xcore.xm1.nsg13_lv_nmos[delvto]
+let witness_delvto_uv = 1e6*@n.xdut.xcore.xota3.xcore.xm1.nsg13_lv_nmos[delvto]
 print witness_delvto_uv
 let vos_code0_uv = 1e6*(v(outp) - v(outn))
 print vos_code0_uv

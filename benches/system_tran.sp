@@ -13,7 +13,7 @@ let bit = 0
 save v(outp) v(outn) v(differential) v(xdut.x1p) v(xdut.x1n) v(strobe) v(trim_done) v(sign) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(cmp)
 * The co-simulation runs once a process, so no operating point may come before the transient.
 tran 200n 6.4m 0 2u
-let witness_delvto_uv = 1e6*@n.xdut.xcore.xota1.xcore.xm1.nsg13_lv_nmos[delvto]
+let witness_delvto_uv = 1e6*@n.xdut.xcore.xota3.xcore.xm1.nsg13_lv_nmos[delvto]
 print witness_delvto_uv
 meas tran done_time when v(trim_done)=0.6 rise=1
 let search_ms = done_time*1e3

@@ -15,7 +15,8 @@ XSidle out idle sink vss sg13_lv_nmos w={w} l=0.13u ng=1 as={0.3*w*1e-6} ad={0.3
 .subckt ota_trim vdd vss inp inn outp outn vcm sensep sensen tail ibias ibias_ref vref ref_sense ref_node
 + sign half_step code0 code1 code2 code3 code4 code5 code6 code7
 
-Xcore vdd vss inp inn outp outn vcm sensep sensen sl sr tap_l tap_r tail ibias ota
+Xcore vdd vss inp inn outp outn vcm sensep sensen sl sr tap_l tap_r tail ibias
++ foldp foldn cmfb vbp vcp vcn sinkp sinkn ota_core
 
 * reference amplifier bias
 XMref_bias ibias_ref ibias_ref vss vss sg13_lv_nmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.5 uA from the bias block
@@ -33,8 +34,7 @@ XMref_second ref_drive ref_first vss vss sg13_lv_nmos w=4u l=8u ng=1 m=2 as=1.2p
 XCref_compensation ref_node ref_first cap_cmim w=20u l=20u $ 0.6 pF Miller capacitor through the follower, so no right-half-plane zero
 
 * reference branch, I_REF = VREF / R_REF through the diode whose gate feeds the DACs
-XMref_unit_top ref_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=98 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 98 DAC units carry I_REF, 20.2 nA a unit
-XMref_unit dac_gate dac_gate ref_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=98 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMref_unit dac_gate dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=98 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 98 DAC units carry I_REF, 20.2 nA a unit
 XMref_pass dac_gate ref_drive ref_node vss sg13_lv_nmos w=20u l=1u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u $ wide for a low VGS, the loop drives this follower and not the DAC gate line
 * Each DAC path gains the leakage of its cascode's two junctions at 105 C. An off copy of the
 * 98 cascodes, with its source on the gate line and its drain on R_REF, takes the same leakage
@@ -80,8 +80,7 @@ XRref34 ref33 vss vss rppd w=1.5u l=16.875u b=0
 
 * DAC cascode bias
 XMcascode_bias_sink dac_cascode ibias_ref vss vss sg13_lv_nmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 0.125 uA
-XMcascode_bias_unit_top cascode_bias_upper cascode_bias_mid vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit density, so the units below the cascodes see VSD equal to the reference diode's
-XMcascode_bias_unit cascode_bias_mid cascode_bias_mid cascode_bias_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMcascode_bias_unit cascode_bias_mid cascode_bias_mid vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=6 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ unit density, so the units below the cascodes see VSD equal to the reference diode's
 XMcascode_bias_diode dac_cascode dac_cascode cascode_bias_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=6 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode density
 
 * M sink
@@ -98,9 +97,7 @@ XMsink_top tail sink_input sink_mid vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.4p 
 XMsink sink_mid sink_input sink_source vss sg13_lv_nmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XRsink sink_source vss vss rppd w=1.5u l=68u b=0
 XMsink_half_1 sink_half_1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two units in series make the half unit
-XMsink_half_2 sink_half_2 dac_gate sink_half_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMsink_half_3 sink_half_3 dac_gate sink_half_2 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMsink_half_4 sink_half_source dac_gate sink_half_3 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMsink_half_2 sink_half_source dac_gate sink_half_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMsink_half_cascode sink_input dac_cascode sink_half_source vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * logic complements
@@ -127,9 +124,7 @@ XMinv7_n code7_b code7 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09
 
 * half unit for rounding: to the tap opposite the active DAC while half_step is high, else to M
 XMhalf_1 half_1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ two units in series carry half a unit
-XMhalf_2 half_2 dac_gate half_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMhalf_3 half_3 dac_gate half_2 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMhalf_4 half_cascode_source dac_gate half_3 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMhalf_2 half_cascode_source dac_gate half_1 vdd sg13_lv_pmos w=2u l=8u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMhalf_cascode half dac_cascode half_cascode_source vdd sg13_lv_pmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XShalf_l1 half half_step half_l vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 XShalf_l2 half_l sign_b tap_l vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
@@ -138,125 +133,105 @@ XShalf_r2 half_r sign tap_r vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.0
 XShalf_m half half_step_b tail vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.09p ad=0.09p ps=1.2u pd=1.2u
 
 * DAC into tap_r, carries the code when sign is low
-* A unit is two 2 by 8 um devices in series at 20 nA, as long as one of 16 um but inside the
-* kit's model range, and its drain junctions at 105 C leak about a thousandth of it.
-XMr0_top r0_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 32 um2 unit, so the MSB step keeps within 120 uV at ff_hot
-XMr0 r0_mid dac_gate r0_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+* A unit is one 2 by 8 um device at 20 nA. Each row of the array is one group of up to sixteen
+* units with its own cascode, so a bit is its rows in parallel.
+XMr0 r0_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ 16 um2 unit, so the MSB step keeps within 120 uV
 XMr0_cascode r0 dac_cascode r0_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ cascode, the tap follows VGS(T)
 XSr0 vss r0 tap_r tail sink_input code0 code0_b sign_b sign dac_steer w=0.3u $ minimum switches up to bit 4, 0.36 uA
-XMr1_top r1_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr1 r1_mid dac_gate r1_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr1 r1_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr1_cascode r1 dac_cascode r1_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr1 vss r1 tap_r tail sink_input code1 code1_b sign_b sign dac_steer
-XMr2_top r2_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr2 r2_mid dac_gate r2_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr2 r2_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr2_cascode r2 dac_cascode r2_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr2 vss r2 tap_r tail sink_input code2 code2_b sign_b sign dac_steer
-XMr3_top r3_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr3 r3_mid dac_gate r3_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr3 r3_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMr3_cascode r3 dac_cascode r3_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr3 vss r3 tap_r tail sink_input code3 code3_b sign_b sign dac_steer
-XMr4_top r4_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr4 r4_mid dac_gate r4_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr4_cascode r4 dac_cascode r4_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr4_0 r4_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr4_0_cascode r4 dac_cascode r4_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr4_1 r4_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr4_1_cascode r4 dac_cascode r4_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr4 vss r4 tap_r tail sink_input code4 code4_b sign_b sign dac_steer
-XMr5_0_top r5_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr5_0 r5_mid dac_gate r5_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr5_1_top r5_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr5_1 r5_mid dac_gate r5_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr5_cascode r5 dac_cascode r5_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr5_0 r5_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr5_0_cascode r5 dac_cascode r5_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr5_1 r5_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr5_1_cascode r5 dac_cascode r5_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr5 vss r5 tap_r tail sink_input code5 code5_b sign_b sign dac_steer w=0.6u
-XMr6_0_top r6_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_0 r6_mid dac_gate r6_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_1_top r6_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_1 r6_mid dac_gate r6_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_2_top r6_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_2 r6_mid dac_gate r6_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_3_top r6_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_3 r6_mid dac_gate r6_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr6_cascode r6 dac_cascode r6_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=64 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr6_0 r6_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_0_cascode r6 dac_cascode r6_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr6_1 r6_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_1_cascode r6 dac_cascode r6_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr6_2 r6_mid2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_2_cascode r6 dac_cascode r6_mid2 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr6_3 r6_mid3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr6_3_cascode r6 dac_cascode r6_mid3 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr6 vss r6 tap_r tail sink_input code6 code6_b sign_b sign dac_steer w=1.2u
-XMr7_0_top r7_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ the kit draws one width error for all m copies, so the large bits are instances of 16 units, drawn apart like the units
-XMr7_0 r7_mid dac_gate r7_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_1_top r7_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_1 r7_mid dac_gate r7_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_2_top r7_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_2 r7_mid dac_gate r7_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_3_top r7_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_3 r7_mid dac_gate r7_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_4_top r7_upper4 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_4 r7_mid dac_gate r7_upper4 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_5_top r7_upper5 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_5 r7_mid dac_gate r7_upper5 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_6_top r7_upper6 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_6 r7_mid dac_gate r7_upper6 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_7_top r7_upper7 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_7 r7_mid dac_gate r7_upper7 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMr7_cascode r7 dac_cascode r7_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=128 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_0 r7_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_0_cascode r7 dac_cascode r7_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_1 r7_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_1_cascode r7 dac_cascode r7_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_2 r7_mid2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_2_cascode r7 dac_cascode r7_mid2 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_3 r7_mid3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_3_cascode r7 dac_cascode r7_mid3 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_4 r7_mid4 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_4_cascode r7 dac_cascode r7_mid4 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_5 r7_mid5 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_5_cascode r7 dac_cascode r7_mid5 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_6 r7_mid6 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_6_cascode r7 dac_cascode r7_mid6 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMr7_7 r7_mid7 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMr7_7_cascode r7 dac_cascode r7_mid7 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSr7 vss r7 tap_r tail sink_input code7 code7_b sign_b sign dac_steer w=2.4u $ 2.9 uA at ss with the low resistor corner, within 30 mV
 
 * DAC into tap_l, carries the code when sign is high
-XMl0_top l0_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl0 l0_mid dac_gate l0_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl0 l0_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl0_cascode l0 dac_cascode l0_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl0 vss l0 tap_l tail sink_input code0 code0_b sign sign_b dac_steer w=0.3u $ minimum switches up to bit 4, 0.36 uA
-XMl1_top l1_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl1 l1_mid dac_gate l1_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl1 l1_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=2 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl1_cascode l1 dac_cascode l1_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=2 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl1 vss l1 tap_l tail sink_input code1 code1_b sign sign_b dac_steer
-XMl2_top l2_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl2 l2_mid dac_gate l2_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl2 l2_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=4 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl2_cascode l2 dac_cascode l2_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=4 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl2 vss l2 tap_l tail sink_input code2 code2_b sign sign_b dac_steer
-XMl3_top l3_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl3 l3_mid dac_gate l3_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl3 l3_mid dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMl3_cascode l3 dac_cascode l3_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl3 vss l3 tap_l tail sink_input code3 code3_b sign sign_b dac_steer
-XMl4_top l4_upper dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl4 l4_mid dac_gate l4_upper vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl4_cascode l4 dac_cascode l4_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl4_0 l4_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl4_0_cascode l4 dac_cascode l4_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl4_1 l4_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=8 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl4_1_cascode l4 dac_cascode l4_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=8 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl4 vss l4 tap_l tail sink_input code4 code4_b sign sign_b dac_steer
-XMl5_0_top l5_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl5_0 l5_mid dac_gate l5_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl5_1_top l5_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl5_1 l5_mid dac_gate l5_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl5_cascode l5 dac_cascode l5_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=32 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl5_0 l5_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl5_0_cascode l5 dac_cascode l5_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl5_1 l5_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl5_1_cascode l5 dac_cascode l5_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl5 vss l5 tap_l tail sink_input code5 code5_b sign sign_b dac_steer w=0.6u
-XMl6_0_top l6_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_0 l6_mid dac_gate l6_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_1_top l6_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_1 l6_mid dac_gate l6_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_2_top l6_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_2 l6_mid dac_gate l6_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_3_top l6_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_3 l6_mid dac_gate l6_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl6_cascode l6 dac_cascode l6_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=64 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl6_0 l6_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_0_cascode l6 dac_cascode l6_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl6_1 l6_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_1_cascode l6 dac_cascode l6_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl6_2 l6_mid2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_2_cascode l6 dac_cascode l6_mid2 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl6_3 l6_mid3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl6_3_cascode l6 dac_cascode l6_mid3 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl6 vss l6 tap_l tail sink_input code6 code6_b sign sign_b dac_steer w=1.2u
-XMl7_0_top l7_upper0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_0 l7_mid dac_gate l7_upper0 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_1_top l7_upper1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_1 l7_mid dac_gate l7_upper1 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_2_top l7_upper2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_2 l7_mid dac_gate l7_upper2 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_3_top l7_upper3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_3 l7_mid dac_gate l7_upper3 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_4_top l7_upper4 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_4 l7_mid dac_gate l7_upper4 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_5_top l7_upper5 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_5 l7_mid dac_gate l7_upper5 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_6_top l7_upper6 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_6 l7_mid dac_gate l7_upper6 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_7_top l7_upper7 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_7 l7_mid dac_gate l7_upper7 vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
-XMl7_cascode l7 dac_cascode l7_mid vdd sg13_lv_pmos w=1u l=2u ng=1 m=128 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_0 l7_mid0 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_0_cascode l7 dac_cascode l7_mid0 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_1 l7_mid1 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_1_cascode l7 dac_cascode l7_mid1 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_2 l7_mid2 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_2_cascode l7 dac_cascode l7_mid2 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_3 l7_mid3 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_3_cascode l7 dac_cascode l7_mid3 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_4 l7_mid4 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_4_cascode l7 dac_cascode l7_mid4 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_5 l7_mid5 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_5_cascode l7 dac_cascode l7_mid5 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_6 l7_mid6 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_6_cascode l7 dac_cascode l7_mid6 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMl7_7 l7_mid7 dac_gate vdd vdd sg13_lv_pmos w=2u l=8u ng=1 m=16 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMl7_7_cascode l7 dac_cascode l7_mid7 vdd sg13_lv_pmos w=1u l=2u ng=1 m=16 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 XSl7 vss l7 tap_l tail sink_input code7 code7_b sign sign_b dac_steer w=2.4u $ 2.9 uA at ss with the low resistor corner, within 30 mV
 
-* estimated wire loads
-Xwire_dac_gate dac_gate vss cparasitic c=50f
-Xwire_dac_cascode dac_cascode vss cparasitic c=30f
-Xwire_tail tail vss cparasitic c=10f
-Xwire_ref_drive ref_drive vss cparasitic c=3f
-Xwire_ref_first ref_first vss cparasitic c=3f
-Xwire_ref_node ref_node vss cparasitic c=5f
-Xwire_sink_input sink_input vss cparasitic c=10f
 .ends ota_trim

@@ -1,0 +1,7 @@
+* row, extracted by Magic
+.subckt row vdd g d
+X0 d g vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.68p ps=4.68u w=2u l=8u pre_layout=0
+X1 vdd g d vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=8u pre_layout=0
+X2 d g vdd vdd sg13_lv_pmos ad=0.38p pd=2.38u as=0.38p ps=2.38u w=2u l=8u pre_layout=0
+X3 vdd g d vdd sg13_lv_pmos ad=0.68p pd=4.68u as=0.38p ps=2.38u w=2u l=8u pre_layout=0
+.ends row
