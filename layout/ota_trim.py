@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 
 import klayout.db as db
@@ -436,6 +437,26 @@ def stack(block, x, y, upper):
 # placement and routing: each row's pins rise to the channel above it, where a net has a
 # Metal2 track; a net in several rows, and every port, has a Metal3 spine right of the rows.
 
+# Spines left to right: the steering logic beside the supplies, the DAC outputs, the bias and the
+# input pair's nets, with a grounded spine between groups. On shared tracks sign and tap_l coupled
+# by 45 fF, and each change of sign kicked x1 by 1.4 mV.
+SIGNAL_SPINES = ('outp', 'sensep', 'foldp', 'inp', 'sl', 'tap_l', 'tail', 'tap_r', 'sr', 'inn', 'foldn',
+                 'sensen', 'outn')
+
+
+def is_logic(net):
+    return re.fullmatch(r'(code\d|sign|half_step)(_b)?', net) is not None
+
+
+def spine_groups(nets):
+    nets = sorted(set(nets) - {'vss', 'vdd'})
+    logic = [net for net in nets if is_logic(net)]
+    outputs = [net for net in nets if re.fullmatch(r'[lr]\d|half', net)]
+    signal = [net for net in SIGNAL_SPINES if net in nets]
+    bias = [net for net in nets if net not in logic + outputs + signal]
+    return [logic, outputs, bias, signal]
+
+
 def pack(intervals):
     tracks = []
     assignment = {}
@@ -470,18 +491,23 @@ def build():
         for part in row['parts']:
             for pin in part.pins:
                 rows_of_net.setdefault(pin.net, set()).add(index)
-    spine_nets = sorted(net for net, found in rows_of_net.items()
-                        if len(found) > 1 or net in PORTS) + ['vss', 'vdd']
-    spine_nets = ['vss', 'vdd'] + [net for net in dict.fromkeys(spine_nets) if net not in ('vss', 'vdd')]
+    spine_nets = [net for net, found in rows_of_net.items() if len(found) > 1 or net in PORTS]
     for net in PORTS:
         if net not in spine_nets:
             raise SystemExit(f'port {net} has no pin')
     right = max(row['width'] for row in placed) + 3000
     spine_x = {'vss': right + 500, 'vdd': right + 2500}
-    for index, net in enumerate(spine_nets[2:]):
-        spine_x[net] = right + 4500 + index * SPINE_PITCH
+    shield_x = []
+    slot = 0
+    for group in spine_groups(spine_nets):
+        if slot:
+            shield_x.append(right + 4500 + (slot + 1) * SPINE_PITCH)
+            slot += 3
+        for net in group:
+            spine_x[net] = right + 4500 + slot * SPINE_PITCH
+            slot += 1
     spine_span = {}
-    right_cap = right + 4500 + len(spine_nets) * SPINE_PITCH + 5000
+    right_cap = right + 4500 + slot * SPINE_PITCH + 5000
 
     y = 0
     for row in placed:
@@ -506,9 +532,17 @@ def build():
                 intervals.append((net, min(xs), max(xs)))
             else:
                 raise SystemExit(f'net {net} has one pin only')
-        assignment, count = pack(intervals)
+        # the logic's tracks lie above the others, past a grounded track
+        analog, count = pack([item for item in intervals if not is_logic(item[0])])
+        logic, logic_count = pack([item for item in intervals if is_logic(item[0])])
         channel = base + row['height'] + CHANNEL_GAP
-        track_y = {net: channel + 300 + index * TRACK_PITCH for net, index in assignment.items()}
+        track_y = {net: channel + 300 + index * TRACK_PITCH for net, index in analog.items()}
+        if logic_count:
+            shield_y = channel + 300 + count * TRACK_PITCH
+            block.box('metal2', -300, shield_y - 100, spine_x['vss'] + 150, shield_y + 100)
+            block.via2(spine_x['vss'], shield_y, 1000)
+            track_y.update({net: shield_y + (index + 1) * TRACK_PITCH for net, index in logic.items()})
+            count += logic_count + 1
         for net, start, end in intervals:
             ty = track_y[net]
             block.box('metal2', start - 150, ty - 100, end + 150, ty + 100)
@@ -532,6 +566,11 @@ def build():
             low, high = spine_span.get(rail_net, (ry, ry))
             spine_span[rail_net] = (min(low, ry), max(high, ry))
             if rail_net == 'vss':
+                for x in shield_x:
+                    block.box('metal4', spine - 200, ry - 200, x + 200, ry + 200)
+                    stack(block, spine, ry, 'metal4')
+                    stack(block, x, ry, 'metal4')
+            if rail_net == 'vss':
                 block.box('psd', -500, y - 200, row['width'] + 500, y + RAIL + 200)
             else:
                 block.box('nwell', -800, y - 400, row['width'] + 800, base + row['height'] + 100)
@@ -550,6 +589,9 @@ def build():
         block.box('metal3', x - half, low - 150, x + half, high + 150)
         if net in PORTS:
             block.label('metal3', x, top - 100, net)
+    low = spine_span['vss'][0]
+    for x in shield_x:
+        block.box('metal3', x - 100, low - 150, x + 100, top + 150)
     return block
 
 
