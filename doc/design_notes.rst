@@ -169,9 +169,11 @@ The M sink ran short at ss_cold
 Devices outside the kit's model range
    The kit fits its MOS models for L of 0.13 to 10 um and fingers of 0.15 to 10 um. The DAC units,
    the reference diode and the bias stack were 16 um long, the start-up pull-up 50 um, and the
-   input pair, the bias core and the reference follower had fingers of 20 to 40 um. The units are
-   now two 2 by 8 um devices in series, the pull-up five 10 um devices, and the wide devices have
-   10 um fingers. ``tests/test_model_range.py`` checks every cell.
+   input pair, the bias core and the reference follower had fingers of 20 to 40 um. The units
+   became two 2 by 8 um devices in series, the pull-up five 10 um devices, and the wide devices
+   10 um fingers. ``tests/test_model_range.py`` checks every cell. For the layout each DAC unit
+   is now a single 2 by 8 um device, which halves the array at the cost of a unit sigma larger
+   by the square root of two.
 
 Input OTA gain at 105 C and 1.08 V with fast devices
    The crossing of ff, 105 C and 1.08 V gave the input OTA 41.5 dB in place. The resistor drops
@@ -187,3 +189,26 @@ Input OTA gain at 105 C and 1.08 V with fast devices
    the common-mode sources are 1 um long. With the devices later brought inside the kit's model
    range, the crossing gives 52.0 dB (row ``input_ota_gain_fast_hot_low_supply`` in the CI run
    of the README).
+
+Layout script errors lost under KLayout
+   Run as a macro with ``klayout -b -r``, the layout script stopped with a message when a device
+   of the schematic was not drawn, but KLayout exited with 0 and make went on with the old GDS.
+   The script now runs under python3 with the ``klayout`` module, where the exit reaches make.
+
+Floating resistor bodies forced gmin stepping
+   Magic leaves the body of each rppd segment as a node held only by coupling capacitance and
+   ties it to ground through 1e15 ohm. That conductance lies below the solver's pivot tolerance,
+   so every operating point with the extracted OTA fell back to gmin stepping, six minutes for
+   one OTA. ``layout/merge_parallel.py`` ties those nodes through 1 Gohm, which moves no DC
+   voltage, and merges each row's parallel fingers into one device (1567 fingers into 239).
+
+Steering logic coupled into the taps
+   With the first extracted layout the trim sweep at tt read the step from code -1 to 0 as
+   52.1 uV against 61.1 uV between operating points. The tracks of sign, sign_b, code0, code1
+   and half_step shared the channels of the switch rows with tap_l, tap_r and the tail, and
+   their spines stood side by side, which gave 28 to 47 fF from each of these lines to a tap or
+   the tail. A change of sign kicked x1 by 1.4 mV, and the filter had not settled when the sweep
+   read the code 18 us later. The logic now has its own tracks above a grounded track in every
+   channel and its own spines behind a grounded spine. No logic line keeps more than 0.5 fF to
+   a tap or the tail, and after a change of sign x1 settles as on the schematic.
+

@@ -42,6 +42,8 @@ CHANNEL_GAP = 400
 ROW_GAP = 600
 UNIT_L = 8
 DAC_ROW = 16
+# Each segment of rppd is one device of the extraction, so long resistors have long segments.
+SEGMENT = 150
 
 
 def nm(value_um):
@@ -273,7 +275,7 @@ class Schematic:
             links = [first] + [f'{name}.{k}' for k in range(1, units)] + [last]
             return [resistor(block, f'{name}.{k}', w, unit, 1, links[k], links[k + 1]) for k in range(units)]
         if not segments:
-            near = sorted(range(1, int(length / 30) + 2), key=lambda n: abs(length / n - 45))
+            near = sorted(range(1, int(length / 30) + 2), key=lambda n: abs(length / n - SEGMENT))
             segments = next(n for n in near if abs(length / n * 200 - round(length / n * 200)) < 1e-6)
         if abs(length / segments * 200 - round(length / segments * 200)) > 1e-6:
             raise SystemExit(f'{name}: {segments} segments are off the 5 nm grid')
@@ -351,14 +353,15 @@ def rows_of(block, schematic):
         taken[key] += 1
     array += [resistor(block, 'dummy', 1.5, 16.875, 1, 'vss', 'vss') for _ in range(2)]
     rows.append(('resistor', array))
+    # the long resistors in one row of long segments
     rows.append(('resistor', s.resistor(block, 'Xcore.XRfoldp') + s.resistor(block, 'Xcore.XRfoldn')
                  + s.resistor(block, 'Xcore.XRsinkp') + s.resistor(block, 'Xcore.XRsinkn')
-                 + s.resistor(block, 'XRsink_diode', segments=2) + s.resistor(block, 'XRsink', segments=2)))
-    rows.append(('resistor', s.resistor(block, 'Xcore.XRcmp') + s.resistor(block, 'Xcore.XRcmn')
-                 + s.resistor(block, 'Xcore.XRcmfb') + s.resistor(block, 'Xcore.XRbias_sink')))
-    rows.append(('resistor', s.resistor(block, 'Xcore.XRpbias') + s.resistor(block, 'Xcore.XRncascode_top')
-                 + s.resistor(block, 'Xcore.XRpcascode')))
-    rows.append(('resistor', s.resistor(block, 'Xcore.XRncascode') + s.resistor(block, 'Xcore.XRpbias_sink')
+                 + s.resistor(block, 'XRsink_diode', segments=2) + s.resistor(block, 'XRsink', segments=2)
+                 + s.resistor(block, 'Xcore.XRcmp') + s.resistor(block, 'Xcore.XRcmn')
+                 + s.resistor(block, 'Xcore.XRcmfb') + s.resistor(block, 'Xcore.XRbias_sink')
+                 + s.resistor(block, 'Xcore.XRpbias') + s.resistor(block, 'Xcore.XRncascode_top')
+                 + s.resistor(block, 'Xcore.XRpcascode')
+                 + s.resistor(block, 'Xcore.XRncascode') + s.resistor(block, 'Xcore.XRpbias_sink')
                  + s.resistor(block, 'Xcore.XRcm_tailp') + s.resistor(block, 'Xcore.XRcm_tailn')))
     # input pair, common centroid, each half in its own well
     first, second = s.mos(block, 'Xcore.XM1', pieces=[2, 2], well=True), s.mos(block, 'Xcore.XM2', pieces=[2, 2], well=True)
