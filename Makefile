@@ -24,7 +24,7 @@ crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
 crossing_ff_hot_wcs := --corner ff_hot_wcs
 crossing_ss_hot_1v08 := --corner ss_cold --at temp=105
 
-.PHONY: all build layout extracted rules test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS)
+.PHONY: all build layout extracted rules plot test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS)
 
 all: build extracted
 
@@ -36,9 +36,13 @@ layout: build/layout/ota_trim.gds
 build/layout/ota_trim.gds: layout/ota_trim.py layout/netlist.py cells/ota_trim.spice cells/ota_core.spice
 	$(PYTHON) layout/ota_trim.py
 
-# Latch-up ties and wide-line spacing, which the kit's deck leaves to the designer
+# Latch-up ties and wide-line spacing, measured by our own script besides the kit's DRC
 rules: build/layout/ota_trim.gds
 	$(PYTHON) layout/rules.py build/layout/ota_trim.gds
+
+# the picture of the layout in the datasheet
+plot: build/layout/ota_trim.gds
+	$(PYTHON) layout/plot.py
 
 # Magic's extraction with each row's parallel fingers as one device, which the filter's benches simulate
 extracted: build/layout/ota_trim.spice

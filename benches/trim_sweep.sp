@@ -6,6 +6,11 @@ Trim range and step from a sweep of every signed code
 Xdut vdd 0 inp inn outp outn vcm vref test_mode x1_reset strobe half_step sign
 + code0 code1 code2 code3 code4 code5 code6 code7 cmp lowpass
 
+* A 1 Tohm shunt from every node to ground, a few pA at most. Without it an operating point of
+* the extracted core at -40 C (code 192 of ss_cold sample 4) failed gmin and source stepping, and
+* the transient fallback stopped before the DAC cascode bias had settled.
+.option rshunt=1e12
+
 .param all_points=0
 Vall_points all_points 0 {all_points}
 

@@ -212,3 +212,22 @@ Steering logic coupled into the taps
    channel and its own spines behind a grounded spine. No logic line keeps more than 0.5 fF to
    a tap or the tail, and after a change of sign x1 settles as on the schematic.
 
+Extracted core slowed every bench
+   Magic extracts each segment of an rppd PCell as a device of its own, an r3_cmc instance with
+   internal nodes, and the long bias and common-mode resistors of 0.7 to 1.8 mm were drawn in
+   segments of about 45 um. The extracted OTA held 386 resistors against 60 in the schematic,
+   and a short transient of the filter took 2.3 times as long as on the schematic. The first
+   sign-off run on the extracted core was stopped after 37 minutes with trim sweeps and system
+   runs still waiting. The long resistors are now one row of segments of about 150 um, which
+   leaves 170 resistors and 1.5 times the schematic's time at the same area. The trim sweep spent
+   most of its time on the edges of its 510 code changes, and it now allows a looser truncation
+   error there (trtol 100), which saved 40 % of its points and moved no plateau by more than
+   0.13 uV. The sign-off run of the filter then took 1440 s on eight cores.
+
+Operating point from the transient fallback
+   In that run the operating point at code 192 of ss_cold sample 4 failed gmin and source
+   stepping, and ngspice's transient fallback returned a state in which the DAC cascode bias sat
+   at 0.65 V rather than 0.21 V. The trim sweep compared it with the staircase and stopped on a
+   step of -12.8 mV. A 1 Tohm shunt from every node to ground lets that point converge by gmin
+   stepping, and the trim sweep now refuses any operating point that came from the fallback.
+

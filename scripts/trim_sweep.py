@@ -24,6 +24,20 @@ def sample_times(codes):
     return {code: START + (code + 255 - 1 + SETTLED) * HOLD for code in codes}
 
 
+def fallback_points(text):
+    """Codes whose operating point ngspice found only by its transient fallback, which stops
+    after a fixed time whether or not the circuit has settled."""
+    found, fell_back = [], False
+    for line in text.splitlines():
+        if line.startswith("Note: Transient op started"):
+            fell_back = True
+        elif line.startswith("point "):
+            if fell_back:
+                found.append(line.split()[1])
+            fell_back = False
+    return found
+
+
 def sweep(folder):
     """Offsets at every code from the staircase, referred to the input, and the worst
     disagreement of a step with the operating points on both sides of it. Every major
@@ -34,6 +48,10 @@ def sweep(folder):
         raise MeasurementError(f"dc_gain = {gain} is not a filter's passband gain")
     time, output = read_table((Path(folder) / "sweep.txt").read_text())
     swept = {value: interpolate(time, output, at) / gain for value, at in sample_times(range(-255, 256)).items()}
+    fallback = fallback_points(text)
+    if fallback:
+        raise MeasurementError(f"the operating point at code {fallback[0]} came from ngspice's transient "
+                               "fallback and not from a DC solution")
     points = {int(value): output / gain for value, output in read_tagged(text, "point", 2)}
     missing = [code for pair in MAJOR_TRANSITIONS for code in pair if code not in points]
     if missing:

@@ -17,14 +17,15 @@ def staircase(t):
     return -255 if t < START else min(255, -254 + math.floor((t - START) / HOLD))
 
 
-def write_run(folder, step, gain=1.0, lag=None, points=None):
+def write_run(folder, step, gain=1.0, lag=None, points=None, fallback=()):
     """A staircase of equal steps; lag maps a code to the amount by which its plateau is read short."""
     lag = lag or {}
     times = [START + (j + share) * HOLD for j in range(-4, 512) for share in (0.05, 0.5, 0.95)]
     rows = "\n".join(f"{t:.9e} {gain * step * (staircase(t) - lag.get(staircase(t), 0)):.9e}" for t in times)
     (folder / "sweep.txt").write_text(rows + "\n")
     codes = sorted({code for pair in MAJOR_TRANSITIONS for code in pair}) if points is None else points
-    lines = "\n".join(f"point {code} {gain * step * code:.9e}" for code in codes)
+    lines = "\n".join(("Note: Transient op started\nNote: Transient op finished successfully\n" if code in fallback else "")
+                      + f"point {code} {gain * step * code:.9e}" for code in codes)
     (folder / "run.log").write_text(f"dc_gain = {gain}\n{lines}\n")
 
 
@@ -72,3 +73,16 @@ def test_missing_or_garbled_files_fail(tmp_path):
     (tmp_path / "sweep.txt").write_text("0 1 0\n")
     with pytest.raises(MeasurementError):
         sweep(tmp_path)
+
+
+def test_operating_point_from_the_transient_fallback_fails(tmp_path):
+    write_run(tmp_path, 60e-6, fallback=[192])
+    with pytest.raises(MeasurementError, match="code 192 came from"):
+        sweep(tmp_path)
+
+
+def test_fallback_of_the_sweep_itself_is_not_a_point(tmp_path):
+    write_run(tmp_path, 60e-6)
+    log = tmp_path / "run.log"
+    log.write_text(log.read_text() + "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert sweep(tmp_path)[1] == pytest.approx(0, abs=1e-12)

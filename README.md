@@ -39,6 +39,16 @@ and `doc/datasheet.rst` (ports and figures).
 | `cells/lowpass.spice` | top level with the integrating capacitors and the kit buffers |
 | `rtl/trim_ctrl.sv` | trim search and sequencing |
 
+The input OTA with its trim generator is drawn from the kit's PCells by `layout/ota_trim.py`
+(`make layout`), with the input pair in common centroid, the R_S halves and R_REF interleaved
+from one rppd unit with dummies, and each DAC bit spread over one array of units with dummy
+rows at its edges. `make extracted` runs Magic's extraction through `signoff extract` and merges
+each row's parallel fingers into one device (`layout/merge_parallel.py`), and every filter bench
+simulates that netlist in place of the schematic of `ota_trim`. `make rules` measures two of the
+kit's rules with a script of our own besides the kit's DRC, the substrate tie distance of
+latch-up rule LU.b and the spacing beside wide metal (`layout/rules.py`), and `make plot` draws
+`doc/ota_trim_layout.png`. The other blocks are schematics with estimated wire loads.
+
 ## Results
 
 The figures come from one run of `.ci/run` on a clean clone of commit `eac6748`, whose `signoff
@@ -90,7 +100,11 @@ samples over the three corners).
 The project needs the sign-off command `signoff`, which is installed on the machine and not
 part of this repository. It runs every bench at the corners of the specification and holds each
 figure to its limit. Only a run whose last line is `SIGNOFF PASS` is signed off. While any row
-or part stands in `signoff/pending`, a run ends `SIGNOFF OPEN` at best.
+or part stands in `signoff/pending`, a run ends `SIGNOFF OPEN` at best. `signoff/lowpass.toml`
+holds every row of the filter, and `signoff/ota_trim.toml` the drawn input OTA: its DRC, LVS,
+extraction, its gain in place and a planted layout fault that LVS must catch. signoff takes no
+bench that simulates nothing, so the rule script runs in CI through `make rules`, and a violation
+fails CI. The layout and its checks also need KLayout with its Python module, Magic and Netgen.
 
 ## Use
 
