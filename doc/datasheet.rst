@@ -4,8 +4,9 @@ Datasheet
 The filter is a second-order Butterworth low-pass with a 100 kHz corner for the input of a
 microcontroller's ADC. Its input-referred offset is trimmed once in production with a
 sign-plus-8-bit code that the built-in search finds in test mode, and the code is read back on
-pins. All figures below are from the schematic view, with estimated wire loads and junction
-areas. The run that made them is named in the results table of the README.
+pins. The figures below simulate the extracted layout of the input OTA with its trim generator,
+and the schematics of the other blocks with estimated wire loads and junction areas. The run that
+made them is named in the results table of the README.
 
 Ports
 -----
@@ -91,6 +92,35 @@ what remains of its temperature coefficient.
    * - change of the trim voltage at full code, 27 C to 105 C
      - 40 to 79 ppm/K
      - ``trim_tc_hot_ppm``, CI run of the README, twelve samples
+
+Layout
+------
+
+Only the input OTA with its trim generator (``ota_trim``) is drawn. The DAC array holds both
+DACs' units in rows of 8 or 16 with their cascodes. Bits 0 to 4 sit in its middle rows, the
+reference diode in seven rows beside them and bits 5 to 7 spread about the centre, with dummies
+at every row end and a row of dummies at its top and bottom. The R_S halves and R_REF share one row of the rppd unit, interleaved, and the input
+pair is drawn in common centroid, each device in its own isolated p-well. The steering logic
+runs on its own tracks and spines behind grounded ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - area of ota_trim
+     - AREA um2
+     - ``signoff run signoff/ota_trim.toml``, CI run of the README
+   * - devices in the extraction
+     - 239 MOS after merging parallel fingers, 170 rppd
+     - ``make extracted``
+
+.. image:: ota_trim_layout.png
+   :width: 60 %
+
+The picture is drawn by ``make plot`` from ``make layout`` and shows the devices, Metal1 to
+Metal3 and the two MIM capacitors.
 
 Limits
 ------

@@ -215,9 +215,9 @@ Steering logic coupled into the taps
 Extracted core slowed every bench
    Magic extracts each segment of an rppd PCell as a device of its own, an r3_cmc instance with
    internal nodes, and the long bias and common-mode resistors of 0.7 to 1.8 mm were drawn in
-   segments of about 45 um. The extracted OTA held 386 resistors against 60 in the schematic,
+   segments of about 45 um. The extracted OTA held 386 resistors against 55 in the schematic,
    and a short transient of the filter took 2.3 times as long as on the schematic. The first
-   sign-off run on the extracted core was stopped after 37 minutes with trim sweeps and system
+   sign-off run on the extracted core was stopped after 35 minutes with trim sweeps and system
    runs still waiting. The long resistors are now one row of segments of about 150 um, which
    leaves 170 resistors and 1.5 times the schematic's time at the same area. The trim sweep spent
    most of its time on the edges of its 510 code changes, and it now allows a looser truncation
@@ -230,4 +230,12 @@ Operating point from the transient fallback
    at 0.65 V rather than 0.21 V. The trim sweep compared it with the staircase and stopped on a
    step of -12.8 mV. A 1 Tohm shunt from every node to ground lets that point converge by gmin
    stepping, and the trim sweep now refuses any operating point that came from the fallback.
+
+Run time of the extracted core
+   The review of the plan expected a system run at ss_cold to grow to 14 minutes once the core
+   was drawn. With the first extracted layout (commit 442fa48) one ss_cold run of ``signoff sim
+   signoff/lowpass.toml system --corner ss_cold -j 1`` took 434 s, and each of its three
+   mismatch samples 465 to 489 s. With the long resistors in long segments (commit c5a1bdc) the
+   same run with ``--samples 0`` took 374 s, 70 s of them for the DC search and 300 s for the
+   transient, while four trim sweeps ran beside it.
 
