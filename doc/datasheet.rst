@@ -87,10 +87,10 @@ what remains of its temperature coefficient.
      - 15.4 to 15.7 mV
      - ``trim_range_*`` and ``trim_full_mv``, CI run of the README
    * - change of the trim voltage at full code, 27 C to -40 C
-     - 41 to 67 ppm/K
+     - 46 to 67 ppm/K
      - ``trim_tc_cold_ppm``, CI run of the README, twelve samples
    * - change of the trim voltage at full code, 27 C to 105 C
-     - 40 to 79 ppm/K
+     - 49 to 82 ppm/K
      - ``trim_tc_hot_ppm``, CI run of the README, twelve samples
 
 Layout
@@ -110,7 +110,7 @@ runs on its own tracks and spines behind grounded ones.
      - value
      - run
    * - area of ota_trim
-     - AREA um2
+     - 266,074 um2
      - ``signoff run signoff/ota_trim.toml``, CI run of the README
    * - devices in the extraction
      - 239 MOS after merging parallel fingers, 170 rppd

@@ -51,49 +51,58 @@ latch-up rule LU.b and the spacing beside wide metal (`layout/rules.py`), and `m
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit `eac6748`, whose `signoff
-run signoff/lowpass.toml` ended `SIGNOFF OPEN` with 22 of 26 items met, in 2002 s while four
-all-points trim records ran beside it. They were copied from that run's `spec/table.md`. Every
-analog figure is from the schematic view with estimated wire loads, since no layout is drawn yet.
-Mismatch rows take the worst of their fixed-seed samples at each corner. The rows and parts that
-are not built yet stand in `signoff/pending` with their reason. Runs with more samples and at the
-crossings of the specification's ranges are in `doc/records.rst`.
+The figures come from one run of `.ci/run` on a clean clone of commit `6a16e00`, which took
+1453 s. Its `signoff run signoff/lowpass.toml` ended `SIGNOFF OPEN` with 22 of 26 items met in
+1410 s, and the figures were copied from that run's `spec/table.md`. Every analog figure
+simulates the extracted layout of `ota_trim` with the schematics of the other blocks, which carry
+estimated wire loads. signoff prints such a row as met on the schematic, because those blocks are
+not drawn. Mismatch rows take the worst of their fixed-seed samples at each corner. The rows and
+parts that are not built yet stand in `signoff/pending` with their reason. Runs with more samples
+and at the crossings of the specification's ranges are in `doc/records.rst`, made on the
+schematic before the layout.
 
-| row | limit | worst | at | view |
-|---|---|---|---|---|
-| offset_after_trim | at most 500 uV | 189 uV | ff_hot, sample 8 of 8 | schematic |
-| offset_drift | at most 3.5 uV/C | 1.41 uV/C | ff_hot, sample 8 of 8 | schematic |
-| offset_drift_stretch | at most 2 uV/C | 1.41 uV/C (stretch) | ff_hot, sample 8 of 8 | schematic |
-| trim_range_down | at least 10 mV | 15.5 mV | ss_cold, sample 4 of 4 | schematic |
-| trim_range_up | at least 10 mV | 15.4 mV | ss_cold, sample 2 of 4 | schematic |
-| trim_step_mean | at most 80 uV | 61.1 uV | ff_hot, sample 2 of 4 | schematic |
-| trim_step_max | at most 120 uV | 75.3 uV | ss_cold, sample 3 of 4 | schematic |
-| trim_search | at most 1 step | 0 steps | every sample | schematic and RTL |
-| corner_frequency | 65 to 135 kHz | 75.7 kHz (112.1 at ff_hot) | ss_cold | schematic |
-| passband_gain | -1 to 1 dB | -0.068 dB | ss_cold | schematic |
-| alias_rejection_tt | at least 35 dB | 42.6 dB | tt | schematic and RTL |
-| output_noise | at most 150 uV rms | 60.2 uV rms | tt | schematic |
-| supply_current | at most 160 uA | 48.3 uA | tt | schematic |
-| input_ota_gain | at least 50 dB | 57.3 dB | ff_hot | schematic |
-| cmfb_phase_margin | at least 45 deg | 52.1 deg | ff_hot | schematic |
-| dac_reference_phase_margin | at least 45 deg | 68.5 deg | ff_hot | schematic |
-| bias_startup | at most 100 us | 4.1 us | ss_cold | schematic |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL |
-| model_agreement | at most 5 % | not measured, the model is not written yet | | |
-| logic_setup_slack, logic_hold_slack, logic_route | | not measured, the flow is not run yet | | |
+| row | limit | worst | at |
+|---|---|---|---|
+| offset_after_trim | at most 500 uV | 152 uV | ss_cold, sample 5 of 8 |
+| offset_drift | at most 3.5 uV/C | 1.21 uV/C | ff_hot, sample 5 of 8 |
+| offset_drift_stretch | at most 2 uV/C | 1.21 uV/C (stretch) | ff_hot, sample 5 of 8 |
+| trim_range_down | at least 10 mV | 15.4 mV | ss_cold, sample 2 of 4 |
+| trim_range_up | at least 10 mV | 15.4 mV | ss_cold, sample 3 of 4 |
+| trim_step_mean | at most 80 uV | 61.6 uV | ff_hot, sample 1 of 4 |
+| trim_step_max | at most 120 uV | 79.9 uV | ss_cold, sample 2 of 4 |
+| trim_search | at most 1 step | 1 step | ff_hot, sample 1 of 3 |
+| corner_frequency | 65 to 135 kHz | 75.3 kHz (111.4 at ff_hot) | ss_cold |
+| passband_gain | -1 to 1 dB | -0.143 dB | ss_cold |
+| alias_rejection_tt | at least 35 dB | 42.8 dB | tt |
+| output_noise | at most 150 uV rms | 60.1 uV rms | tt |
+| supply_current | at most 160 uA | 48.3 uA | tt |
+| input_ota_gain | at least 50 dB | 57.2 dB | ff_hot |
+| cmfb_phase_margin | at least 45 deg | 62.9 deg | ff_hot |
+| dac_reference_phase_margin | at least 45 deg | 51.5 deg | ff_hot |
+| bias_startup | at most 100 us | 4.1 us | ss_cold |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, RTL |
+| model_agreement | at most 5 % | not measured, the model is not written yet | |
+| logic_setup_slack, logic_hold_slack, logic_route | | not measured, the flow is not run yet | |
 
 Rows of our own, at the specification's limits or on our own checks:
 
-| row | limit | worst | at | view |
-|---|---|---|---|---|
-| offset_after_trim_range_edge | at most 500 uV | 123 uV | ss_cold, input held at +10 mV | schematic |
-| offset_drift_range_edge | at most 3.5 uV/C | 0.76 uV/C | ss_cold, input held at -10 mV | schematic |
-| trim_step_dc_agreement | at most 2 uV | 0.45 uV | ff_hot, sample 1 of 4 | schematic |
-| input_ota_gain_fast_hot_low_supply | at least 50 dB | 52.0 dB | ff, 105 C, 1.08 V | schematic |
+| row | limit | worst | at |
+|---|---|---|---|
+| offset_after_trim_range_edge | at most 500 uV | 133 uV | ss_cold, input held at -10 mV |
+| offset_drift_range_edge | at most 3.5 uV/C | 0.79 uV/C | ss_cold, input held at +10 mV |
+| trim_step_dc_agreement | at most 2 uV | 1.16 uV | ss_cold, sample 3 of 4 |
+| input_ota_gain_fast_hot_low_supply | at least 50 dB | 52.0 dB | ff, 105 C, 1.08 V |
 
-In the trim sweeps of that run the trim voltage at full code moves by 41 to 67 ppm/K from 27 C to
--40 C and by 40 to 79 ppm/K from 27 C to 105 C (`trim_tc_cold_ppm` and `trim_tc_hot_ppm`, twelve
+In the trim sweeps of that run the trim voltage at full code moves by 46 to 67 ppm/K from 27 C to
+-40 C and by 49 to 82 ppm/K from 27 C to 105 C (`trim_tc_cold_ppm` and `trim_tc_hot_ppm`, twelve
 samples over the three corners).
+
+The same CI run's `signoff run signoff/ota_trim.toml` ended `SIGNOFF OPEN`. The drawn block
+passed DRC, LVS and the check of its extraction, its planted layout fault failed LVS as it must,
+and its area is 266,074 um2. Its `ota` bench, the input OTA in place with the bias block, OTA2
+and OTA4 as transistors, gave 57.1 to 62.8 dB over the three corners. The row stays open in
+`signoff/pending` with a reason that starts with 'tool:', because signoff holds an analog row as
+met on the schematic while any cell of its bench is undrawn.
 
 ## Sign-off
 
