@@ -1,5 +1,4 @@
 Input OTA in place: open-loop gain and headroom at the low edge of the input window
-.include cells/lowpass.spice
 
 Vsupply vdd 0 {vdd}
 Vreference vref 0 0.2
@@ -16,6 +15,15 @@ Xc1b x1n x1p cap_cmim w=73u l=73u
 Xc1p x1p 0 cap_cmim w=18u l=18u
 Xc1n x1n 0 cap_cmim w=18u l=18u
 Xlatch vdd 0 logic_low x1p x1n latch_q latch
+
+* Next stage, OTA2 into C2 with OTA4 across it; the test switch that passes x1 to OTA2 in normal
+* mode is left out, since only gates load it at DC.
+Xota2 vdd 0 x1p x1n outp outn vcm out_sensep out_sensen source2p source2n tap2p tap2n tail2 ibias2 ota
+Xota4 vdd 0 outn outp outp outn vcm out_sensep out_sensen source4p source4n tap4p tap4n tail4 ibias4 ota
+Xc2a outp outn cap_cmim w=51.6u l=51.6u
+Xc2b outn outp cap_cmim w=51.6u l=51.6u
+Xc2p outp 0 cap_cmim w=18u l=18u
+Xc2n outn 0 cap_cmim w=18u l=18u
 
 * The inductors close the loop at DC and set the input common mode 30 mV below vcm;
 * above a microhertz the capacitors feed the test signal instead.
@@ -36,7 +44,8 @@ let vds_p = v(xota1.foldp) - v(xota1.sl)
 let vds_n = v(xota1.foldn) - v(xota1.sr)
 let input_vds_mv = 1e3*(vds_p + (vds_n - vds_p)*(vds_n lt vds_p))
 let tail_vds_mv = 1e3*v(tail1)
-print input_cm_mv input_vds_mv tail_vds_mv
+let output_cm_mv = 1e3*(0.5*(v(x1p) + v(x1n)) - v(vcm))
+print input_cm_mv output_cm_mv input_vds_mv tail_vds_mv
 
 ac dec 10 1 10meg
 let gain = mag((v(x1p) - v(x1n))/(v(in1p) - v(in1n)))

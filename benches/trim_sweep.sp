@@ -92,8 +92,8 @@ end
 
 * The sweep is a transient, because an operating point at each code falls back to gmin
 * stepping and takes seconds. Each code is read 18 us after its edge, long after the edge's
-* truncation error has decayed, so the edges may take larger steps. On 26 codes at tt that
-* saved 40 % of the points and moved no plateau by more than 0.13 uV.
+* truncation error has decayed, so the edges may take larger steps. In a one-off run of 26 codes
+* at tt that saved 40 % of the points and moved no plateau by more than 0.13 uV.
 save v(outp) v(outn)
 option trtol=100
 tran 1u 10.27m 0 2u

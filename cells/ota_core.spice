@@ -34,7 +34,7 @@ XMpbias vbp vbp pbias_top vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.
 XRpcascode vbp vcp vss rppd w=0.5u l=1400u b=0 $ 0.18 V below vbp, which splits the headroom at ff_hot between the folding source and the output cascode
 
 * NMOS cascode bias
-XRncascode_top vdd ncascode_top vss rppd w=0.5u l=1128u b=0
+XRncascode_top vdd ncascode_top vss rppd w=0.5u l=1128u b=0 $ as the PMOS bias, so its source copies vbp's current
 XMncascode_source vcn vbp ncascode_top vdd sg13_lv_pmos w=8u l=4u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ 0.25 uA copy of the PMOS bias
 XMncascode_diode vcn vcn ncascode_bottom vss sg13_lv_nmos w=1u l=2u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ output cascode density at a quarter of its current
 XRncascode ncascode_bottom vss vss rppd w=0.5u l=1790u b=0 $ 0.23 V, sink drop plus 0.14 V of sink VDS
@@ -64,19 +64,19 @@ XRsinkp nsinkp vss vss rppd w=1.5u l=540u b=0 $ 94 mV, 810 um2 as for R_S
 XRsinkn nsinkn vss vss rppd w=1.5u l=540u b=0
 
 * common-mode sense pairs, gates only on the sense pins
-XMsensep sense_x sensep cm_tailp vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+XMsensep sense_x sensep cm_tailp vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ small, its offset moves only the common mode
 XMrefp cmfb vcm cm_tailp vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMsensen sense_x sensen cm_tailn vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMrefn cmfb vcm cm_tailn vss sg13_lv_nmos w=2u l=2u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 XMcm_tailp cm_tailp ibias ncm_tailp vss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ one unit, 0.25 uA
 XMcm_tailn cm_tailn ibias ncm_tailn vss sg13_lv_nmos w=4u l=8u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
-XRcm_tailp ncm_tailp vss vss rppd w=0.5u l=720u b=0
+XRcm_tailp ncm_tailp vss vss rppd w=0.5u l=720u b=0 $ four times the reference sink's resistor at a quarter of its current
 XRcm_tailn ncm_tailn vss vss rppd w=0.5u l=720u b=0
 
 * common-mode loads
-XMsense_x sense_x sense_x vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMsense_x sense_x sense_x vdd vdd sg13_lv_pmos w=1u l=4u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ diode that closes the sense side
 XRcmfb vdd cmfb_top vss rppd w=0.5u l=1352u b=0 $ same drop as the common-mode part, so 0.25 uA here gives 0.5 uA there
-XMcmfb cmfb cmfb cmfb_top vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+XMcmfb cmfb cmfb cmfb_top vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ one unit of the common-mode sources, which mirror it twice
 
 * The degenerated load alone puts a pole near 2 MHz on cmfb, and two OTAs on one node pair
 * cross over there too. Bypassing its resistor above 100 kHz lifts that pole to the diode's gm.

@@ -199,33 +199,37 @@ Floating resistor bodies forced gmin stepping
    Magic leaves the body of each rppd segment as a node held only by coupling capacitance and
    ties it to ground through 1e15 ohm. That conductance lies below the solver's pivot tolerance,
    so every operating point with the extracted OTA fell back to gmin stepping, six minutes for
-   one OTA. ``layout/merge_parallel.py`` ties those nodes through 1 Gohm, which moves no DC
+   one OTA in a run of the ``ota`` bench on the first extraction. ``layout/merge_parallel.py`` ties those nodes through 1 Gohm, which moves no DC
    voltage, and merges each row's parallel fingers into one device (1567 fingers into 239).
 
 Steering logic coupled into the taps
-   With the first extracted layout the trim sweep at tt read the step from code -1 to 0 as
-   52.1 uV against 61.1 uV between operating points. The tracks of sign, sign_b, code0, code1
+   With the first extracted layout (commit 442fa48) ``signoff sim signoff/lowpass.toml
+   trim_sweep --corner tt --samples 0`` read the step from code -1 to 0 as 52.1 uV against
+   61.1 uV between operating points. The tracks of sign, sign_b, code0, code1
    and half_step shared the channels of the switch rows with tap_l, tap_r and the tail, and
    their spines stood side by side, which gave 28 to 47 fF from each of these lines to a tap or
-   the tail. A change of sign kicked x1 by 1.4 mV, and the filter had not settled when the sweep
-   read the code 18 us later. The logic now has its own tracks above a grounded track in every
-   channel and its own spines behind a grounded spine. No logic line keeps more than 0.5 fF to
-   a tap or the tail, and after a change of sign x1 settles as on the schematic.
+   the tail in its extraction. In a one-off transient of the filter across a change of sign at
+   tt, a deck that the project does not keep, the change kicked x1 by 1.4 mV, and the filter had
+   not settled when the sweep read the code 18 us later. The logic now has its own tracks above a grounded track in every
+   channel and its own spines behind a grounded spine. In the extraction of commit cf0bc2c no
+   logic line keeps more than 0.5 fF to a tap or the tail, and in the same one-off transient x1
+   settles after a change of sign as on the schematic.
 
 Extracted core slowed every bench
    Magic extracts each segment of an rppd PCell as a device of its own, an r3_cmc instance with
    internal nodes, and the long bias and common-mode resistors of 0.7 to 1.8 mm were drawn in
    segments of about 45 um. The extracted OTA held 386 resistors against 55 in the schematic,
-   and a short transient of the filter took 2.3 times as long as on the schematic. The first
+   and that one-off transient took 2.3 times as long as on the schematic. The first
    sign-off run on the extracted core was stopped after 35 minutes with trim sweeps and system
    runs still waiting. The long resistors are now one row of segments of about 150 um, which
    leaves 170 resistors and 1.5 times the schematic's time at the same area. The trim sweep spent
    most of its time on the edges of its 510 code changes, and it now allows a looser truncation
-   error there (trtol 100), which saved 40 % of its points and moved no plateau by more than
-   0.13 uV. The sign-off run of the filter then took 1440 s on eight cores.
+   error there (trtol 100). In a one-off run of its first 26 codes at tt that saved 40 % of the
+   points and moved no plateau by more than 0.13 uV. ``signoff run signoff/lowpass.toml`` of
+   commit c5a1bdc then took 1440 s on eight cores.
 
 Operating point from the transient fallback
-   In that run the operating point at code 192 of ss_cold sample 4 failed gmin and source
+   In that sign-off run the operating point at code 192 of ss_cold sample 4 failed gmin and source
    stepping, and ngspice's transient fallback returned a state in which the DAC cascode bias sat
    at 0.65 V rather than 0.21 V. The trim sweep compared it with the staircase and stopped on a
    step of -12.8 mV. A 1 Tohm shunt from every node to ground lets that point converge by gmin
