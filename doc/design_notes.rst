@@ -187,8 +187,8 @@ Input OTA gain at 105 C and 1.08 V with fast devices
    sources are 8 um wide rather than 4 um and the output cascodes 16 um rather than 8 um, so
    both need less VSD, the NMOS cascode bias sits 40 mV lower to share the sinks' spare VDS, and
    the common-mode sources are 1 um long. With the devices later brought inside the kit's model
-   range, the crossing gives 52.0 dB (row ``input_ota_gain_fast_hot_low_supply`` in the CI run
-   of the README).
+   range, and with the drawn core loaded by the next stage, the crossing gives 51.9 dB (row
+   ``input_ota_gain_fast_hot_low_supply`` in the CI run of the README).
 
 Layout script errors lost under KLayout
    Run as a macro with ``klayout -b -r``, the layout script stopped with a message when a device

@@ -51,9 +51,9 @@ latch-up rule LU.b and the spacing beside wide metal (`layout/rules.py`), and `m
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit `6a16e00`, which took
-1453 s. Its `signoff run signoff/lowpass.toml` ended `SIGNOFF OPEN` with 22 of 26 items met in
-1410 s, and the figures were copied from that run's `spec/table.md`. Every analog figure
+The figures come from one run of `.ci/run` on a clean clone of commit `cf48ee9`, which took
+1609 s. Its `signoff run signoff/lowpass.toml` ended `SIGNOFF OPEN` with 22 of 26 items met in
+1561 s, and the figures were copied from that run's `spec/table.md`. Every analog figure
 simulates the extracted layout of `ota_trim` with the schematics of the other blocks, which carry
 estimated wire loads. signoff prints such a row as met on the schematic, because those blocks are
 not drawn. Mismatch rows take the worst of their fixed-seed samples at each corner. The rows and
@@ -76,7 +76,7 @@ schematic before the layout.
 | alias_rejection_tt | at least 35 dB | 42.8 dB | tt |
 | output_noise | at most 150 uV rms | 60.1 uV rms | tt |
 | supply_current | at most 160 uA | 48.3 uA | tt |
-| input_ota_gain | at least 50 dB | 57.2 dB | ff_hot |
+| input_ota_gain | at least 50 dB | 57.1 dB | ff_hot |
 | cmfb_phase_margin | at least 45 deg | 62.9 deg | ff_hot |
 | dac_reference_phase_margin | at least 45 deg | 51.5 deg | ff_hot |
 | bias_startup | at most 100 us | 4.1 us | ss_cold |
@@ -91,7 +91,7 @@ Rows of our own, at the specification's limits or on our own checks:
 | offset_after_trim_range_edge | at most 500 uV | 133 uV | ss_cold, input held at -10 mV |
 | offset_drift_range_edge | at most 3.5 uV/C | 0.79 uV/C | ss_cold, input held at +10 mV |
 | trim_step_dc_agreement | at most 2 uV | 1.16 uV | ss_cold, sample 3 of 4 |
-| input_ota_gain_fast_hot_low_supply | at least 50 dB | 52.0 dB | ff, 105 C, 1.08 V |
+| input_ota_gain_fast_hot_low_supply | at least 50 dB | 51.9 dB | ff, 105 C, 1.08 V |
 
 In the trim sweeps of that run the trim voltage at full code moves by 46 to 67 ppm/K from 27 C to
 -40 C and by 49 to 82 ppm/K from 27 C to 105 C (`trim_tc_cold_ppm` and `trim_tc_hot_ppm`, twelve
@@ -99,8 +99,9 @@ samples over the three corners).
 
 The same CI run's `signoff run signoff/ota_trim.toml` ended `SIGNOFF OPEN`. The drawn block
 passed DRC, LVS and the check of its extraction, its planted layout fault failed LVS as it must,
-and its area is 266,074 um2. Its `ota` bench, the input OTA in place with the bias block, OTA2
-and OTA4 as transistors, gave 57.1 to 62.8 dB over the three corners. The row stays open in
+and its area is 266,074 um2. Its `ota` bench, the same deck as the filter's, holds the input OTA
+in place with the bias block, OTA2, OTA3, OTA4 and the latch as transistors, and gave 57.1 to
+62.8 dB over the three corners. The row stays open in
 `signoff/pending` with a reason that starts with 'tool:', because signoff holds an analog row as
 met on the schematic while any cell of its bench is undrawn.
 
