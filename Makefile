@@ -24,11 +24,18 @@ crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
 crossing_ff_hot_wcs := --corner ff_hot_wcs
 crossing_ss_hot_1v08 := --corner ss_cold --at temp=105
 
-.PHONY: all build layout extracted rules plot test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS)
+.PHONY: all build model plots model_records record_model_trim record_model_parts layout extracted rules plot test signoff clean $(BENCHES) records crossings $(RECORD_RUNS) $(CROSSING_RUNS) flow
 
 all: build extracted
 
-build: build/logic/trim_ctrl.vvp
+build: build/logic/trim_ctrl.vvp model
+
+# The filter's Verilog-A model
+model: build/model/lowpass.osdi
+
+build/model/lowpass.osdi: model/lowpass.va
+	mkdir -p build/model
+	openvaf model/lowpass.va -o $@
 
 # The trimmed input OTA, drawn from the kit's PCells
 layout: build/layout/ota_trim.gds
@@ -94,3 +101,41 @@ crossing_$(1)_$(2): build extracted
 	$$(command_crossing_$(1)_$(2))
 endef
 $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(eval $(call crossing_run,$(crossing),$(bench)))))
+
+# The trim logic through the kit's stock OpenROAD flow, alone
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# Records of the model: its trim transfer at the three corners, and the offset after trim of
+# 10,000 parts drawn from the spreads of 32 mismatch samples at typical
+MODEL_CORNERS := tt ss_cold ff_hot
+record_model_trim_command = $(foreach corner,$(MODEL_CORNERS),signoff sim $(CONFIG) model --corner $(corner) --at spreads=1 -j 1 --out build/records/model_trim/$(corner);)
+record_model_parts_command = signoff sim $(CONFIG) model --corner tt --samples 32 --at spreads=1 -j $(RECORD_CORES) --out build/records/model_parts
+
+model_records: record_model_trim record_model_parts
+
+record_model_trim: build extracted
+	rm -rf build/records/model_trim doc/records/model_trim.rst
+	$(record_model_trim_command)
+	$(PYTHON) scripts/model_records.py trim build/records/model_trim --output doc/records/model_trim.rst \
+		--command "$(strip $(record_model_trim_command))"
+
+record_model_parts: build extracted
+	rm -rf build/records/model_parts doc/records/model_parts.rst
+	$(record_model_parts_command)
+	$(PYTHON) scripts/model_records.py parts build/records/model_parts --output doc/records/model_parts.rst \
+		--command "$(record_model_parts_command)"
+
+# The datasheet's plots: the frequency response of transistors and model at the three corners, the
+# trim transfer at three temperatures and the system transient of a search, at typical without
+# mismatch. The layout's picture is make plot.
+PLOT_CORNERS := tt ss_cold ff_hot
+plots_command = $(foreach corner,$(PLOT_CORNERS),signoff sim $(CONFIG) model --corner $(corner) -j 1 --out build/plots/model_$(corner);) \
+	signoff sim $(CONFIG) trim_sweep --corner tt --samples 0 --at temp=-40,27,105 -j 3 --out build/plots/trim_sweep; \
+	signoff sim $(CONFIG) system --corner tt --samples 0 -j 1 --out build/plots/system
+
+plots: build extracted
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	rm -rf build/plots
+	$(plots_command)
+	$(PYTHON) scripts/plots.py build/plots

@@ -4,6 +4,7 @@ Filter response in normal mode
 .control
 ac dec 40 10 10meg
 let response = db(v(outp) - v(outn))
+wrdata ac_response.txt response
 meas ac gain_db find response at=1e3
 let corner_level = gain_db - 3.0103
 meas ac corner_hz when response=$&corner_level fall=1

@@ -1,4 +1,5 @@
 Input OTA in place: open-loop gain and headroom at the low edge of the input window
+.include cells/lowpass.spice
 
 Vsupply vdd 0 {vdd}
 Vreference vref 0 0.2
@@ -6,24 +7,18 @@ Vlogic_low logic_low 0 0
 
 Xbias vdd 0 vcm tail1 tail2 tail3 tail4 ibias1 ibias2 ibias3 ibias4 ibias_ref bias
 
-* OTA1 with the other output on x1 (OTA3, inputs at vcm), C1, its grounded part and the latch
+* OTA1 with the other output on x1 (OTA3, inputs at vcm), C1 and the latch
 Xota1 vdd 0 in1p in1n x1p x1n vcm x1p x1n tail1 ibias1 ibias_ref vref reference reference
 + logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low logic_low ota_trim
 Xota3 vdd 0 vcm vcm x1p x1n vcm x1p x1n source3p source3n tap3p tap3n tail3 ibias3 ota
-Xc1a x1p x1n cap_cmim w=73u l=73u
-Xc1b x1n x1p cap_cmim w=73u l=73u
-Xc1p x1p 0 cap_cmim w=18u l=18u
-Xc1n x1n 0 cap_cmim w=18u l=18u
+Xc1 x1p x1n 0 capacitor_c1
 Xlatch vdd 0 logic_low x1p x1n latch_q latch
 
 * Next stage, OTA2 into C2 with OTA4 across it; the test switch that passes x1 to OTA2 in normal
 * mode is left out, since only gates load it at DC.
 Xota2 vdd 0 x1p x1n outp outn vcm out_sensep out_sensen source2p source2n tap2p tap2n tail2 ibias2 ota
 Xota4 vdd 0 outn outp outp outn vcm out_sensep out_sensen source4p source4n tap4p tap4n tail4 ibias4 ota
-Xc2a outp outn cap_cmim w=51.6u l=51.6u
-Xc2b outn outp cap_cmim w=51.6u l=51.6u
-Xc2p outp 0 cap_cmim w=18u l=18u
-Xc2n outn 0 cap_cmim w=18u l=18u
+Xc2 outp outn 0 capacitor_c2
 
 * The inductors close the loop at DC and set the input common mode 30 mV below vcm;
 * above a microhertz the capacitors feed the test signal instead.

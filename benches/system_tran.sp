@@ -43,4 +43,10 @@ print x1_at_strobe_mv
 let output = v(outp) - v(outn)
 let input = v(differential)
 wrdata tones.txt output input
+
+* x1 and the code in force through the search, for the datasheet's plot
+let magnitude = (v(code0) gt 0.5*supply) + 2*(v(code1) gt 0.5*supply) + 4*(v(code2) gt 0.5*supply) + 8*(v(code3) gt 0.5*supply)
+let magnitude = magnitude + 16*(v(code4) gt 0.5*supply) + 32*(v(code5) gt 0.5*supply) + 64*(v(code6) gt 0.5*supply) + 128*(v(code7) gt 0.5*supply)
+let code_in_force = (1 - 2*(v(sign) gt 0.5*supply))*magnitude
+wrdata search.txt x1 code_in_force
 .endc

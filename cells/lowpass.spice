@@ -1,5 +1,27 @@
 * Trimmed gm-C low-pass filter, top level
 
+* C1 = 16 pF, anti-parallel halves so both plates load each side alike
+.subckt capacitor_c1 p n vss
+Xc1a p n cap_cmim w=73u l=73u
+Xc1b n p cap_cmim w=73u l=73u
+* grounded part for the common-mode loop
+Xc1p p vss cap_cmim w=18u l=18u
+Xc1n n vss cap_cmim w=18u l=18u
+* estimated wire loads
+Xwire_p p vss cparasitic c=40f
+Xwire_n n vss cparasitic c=40f
+.ends capacitor_c1
+
+* C2 = 8 pF
+.subckt capacitor_c2 p n vss
+Xc2a p n cap_cmim w=51.6u l=51.6u
+Xc2b n p cap_cmim w=51.6u l=51.6u
+Xc2p p vss cap_cmim w=18u l=18u
+Xc2n n vss cap_cmim w=18u l=18u
+Xwire_p p vss cparasitic c=40f
+Xwire_n n vss cparasitic c=40f
+.ends capacitor_c2
+
 .subckt lowpass_core vdd vss inp inn outp outn vcm vref test_mode x1_reset strobe half_step sign
 + code0 code1 code2 code3 code4 code5 code6 code7 cmp
 + x1p x1n x1_sensep x1_sensen out_sensep out_sensen ref_sense ref_node
@@ -37,26 +59,14 @@ Xota3 vdd vss outn outp x1p x1n vcm x1_sensep x1_sensen source3p source3n tap3p 
 Xota2 vdd vss in2p in2n outp outn vcm out_sensep out_sensen source2p source2n tap2p tap2n tail2 ibias2 ota
 Xota4 vdd vss outn outp outp outn vcm out_sensep out_sensen source4p source4n tap4p tap4n tail4 ibias4 ota
 
-* C1 = 16 pF and C2 = 8 pF, anti-parallel halves so both plates load each side alike
-Xc1a x1p x1n cap_cmim w=73u l=73u
-Xc1b x1n x1p cap_cmim w=73u l=73u
-Xc2a outp outn cap_cmim w=51.6u l=51.6u
-Xc2b outn outp cap_cmim w=51.6u l=51.6u
-
-* grounded part for the common-mode loops
-Xc1p x1p vss cap_cmim w=18u l=18u
-Xc1n x1n vss cap_cmim w=18u l=18u
-Xc2p outp vss cap_cmim w=18u l=18u
-Xc2n outn vss cap_cmim w=18u l=18u
+* integrating capacitors with their wires
+Xc1 x1p x1n vss capacitor_c1
+Xc2 outp outn vss capacitor_c2
 
 * test-mode comparator on x1
 Xlatch vdd vss strobe_buffered x1p x1n latch_q latch
 
 * estimated wire loads
-Xwire_x1p x1p vss cparasitic c=40f
-Xwire_x1n x1n vss cparasitic c=40f
-Xwire_outp outp vss cparasitic c=40f
-Xwire_outn outn vss cparasitic c=40f
 Xwire_in1p in1p vss cparasitic c=15f
 Xwire_in1n in1n vss cparasitic c=15f
 Xwire_in2p in2p vss cparasitic c=15f

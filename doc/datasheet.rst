@@ -35,16 +35,46 @@ Ports
        within 0.3 % in operation. It drives a gate only.
    * - clk
      - input
-     - tester clock for the search, 25 kHz
+     - clock of the search and the code load, 25 kHz from the tester. The logic acts on its
+       rising edge.
    * - rst_n
      - input
-     - asynchronous reset to code zero and normal mode
+     - asynchronous reset to code zero and normal mode. Its release passes two flops on clk, so
+       the logic leaves reset at the second rising edge of clk after rst_n rises.
    * - trim_start
      - input
-     - a rising edge starts a search
-   * - trim_done, trim_sign, trim_code[7:0]
+     - a rising edge starts a search through a two-flop synchroniser, at the third rising edge
+       of clk after it or the fourth if it comes just before an edge. A start during a search is
+       ignored. A start detected at the same edge as a load starts the search, and the load is
+       ignored.
+   * - code_in[8:0]
+     - input
+     - code to load, bit 8 the sign and bits 7 to 0 the magnitude, as trim_sign and
+       trim_code. It must be steady from the rise of code_load until its fall.
+   * - code_load
+     - input
+     - a rising edge loads code_in through a two-flop synchroniser. The code is in force from
+       the third rising edge of clk after code_load rises, or the fourth if it comes just before
+       an edge. code_load must stay high over four rising edges and low over two between loads.
+       A load detected during a search, up to the edge at which trim_done rises, is ignored.
+   * - trim_done
      - output
-     - end of the search and the code, for read-back
+     - high from the end of a search until the next start, load or reset, so it marks a
+       searched code. A load leaves it low.
+   * - trim_sign
+     - output
+     - sign of the code in force, searched or loaded, for read-back
+   * - trim_code[7:0]
+     - output
+     - magnitude of the code in force, searched or loaded, for read-back
+
+Only rst_n acts without clk. The code in force holds while clk stands still at either level, and a
+load or start made then takes effect only once rising edges come, counted as above. After power-up
+the product raises code_load with code_in steady before rst_n rises, and supplies at least six
+rising edges of clk after rst_n rises before it lets code_load fall. Two release the reset and
+three take the load, which is then in force, and the sixth covers a release of rst_n too close to
+an edge. A load after a search replaces the searched code and leaves the filter in normal mode
+with the half step off.
 
 Operation
 ---------

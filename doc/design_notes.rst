@@ -243,3 +243,109 @@ Run time of the extracted core
    same run with ``--samples 0`` took 374 s, 70 s of them for the DC search and 300 s for the
    transient, while four trim sweeps ran beside it.
 
+A bench variable named before
+   Icarus stopped the code-load bench with a syntax error at a variable named ``before``, which is
+   a keyword of SystemVerilog constraints. The variable is now ``previous``.
+
+Flow bench read the negated arrival time
+   The flow bench checks each slack in its corners' report against the path's required and
+   arrival times. Its first version took the last arrival time of each path, which OpenSTA's
+   summary prints negated, and it refused the first routed report for a slack that was not the
+   difference of its times. It now takes both times from the path itself, where the arrival
+   time keeps its sign.
+
+Trim logic through the kit's stock OpenROAD flow
+   ``flow/run.py FOLDER`` takes ``rtl/trim_ctrl.sv`` as it stands through the unchanged
+   OpenROAD-flow-scripts Makefile for ihp-sg13g2, from Yosys to the final report with OpenRCX
+   parasitics, with its work in FOLDER and two threads. The flow repairs and reports two
+   corners, slow from ``sg13g2_stdcell_slow_1p08V_125C`` and fast from
+   ``sg13g2_stdcell_fast_1p32V_m40C``, with a hold margin of 0.1 ns. Its final report times
+   both corners at once and its metrics give no corner, so a hook at the end of the flow
+   writes the worst setup and hold paths of each corner, and the bench prints the worst of
+   the two.
+
+   The search runs from the tester's 25 kHz clock, but a code may be loaded with the
+   microcontroller's clock, so ``flow/trim_ctrl.sdc`` times every path at 100 ns. Every input
+   and output is constrained by pattern with 20 % of the period outside at the late end and
+   nothing at the early end. The latch that gives cmp is strobed by the controller, so cmp is
+   an ordinary synchronous input. The reset keeps its recovery and removal checks. Only the
+   hold check of trim_start is cut, as it has no relation to clk and enters a synchroniser.
+   Cells and nets carry a 5 % derate at both ends, in the SDC, so the flow's own reports
+   include it.
+
+   The die is 109.8 um square at 50 % utilisation, most of it the kit's margin for the supply
+   ring. The clock tree's leaves take 8 registers at most and its buffers stand 100 um apart,
+   for Liberty's fanout limit of 8. The routing tracks follow the cells' grid of 0.48 um by
+   0.42 um, the global router keeps back 0.3 of each layer, and the fill has no decap cells.
+
+   ``make flow`` gave these figures in 56 s, and the flow bench of ``signoff sim
+   signoff/lowpass.toml flow`` gave the same in two runs of 48 and 65 s.
+
+   ===========================  ========  ========
+   Figure                       slow      fast
+   ===========================  ========  ========
+   Worst setup slack (ns)       77.6107   78.8913
+   Worst hold slack (ns)        0.3864    0.1296
+   ===========================  ========  ========
+
+   The detailed router ended with no violation and no antenna violation. Synthesis gave 148
+   cells with 34 registers, and the routed logic has 216 cells. Of these, 62 are timing repair
+   buffers, 21 of them delay cells for hold, most on the inputs, whose early end at zero
+   meets a clock tree of about 0.16 ns. Input and output delays count from the clock port, not
+   from the mean clock arrival at the registers. Sign-off judges only the three figures of the
+   bench, and the flow's GDS is not checked against the kit's rules.
+
+Model of the filter
+   ``model/lowpass.va`` (``make model``) has the pins of the ``lowpass`` subcircuit. Its two
+   integrators follow the block equations with G1 to G4, the differential capacitances C1 and
+   C2 of the two integrating nodes, each OTA's DC gain and a differential swing for each
+   integrator. The input offset and its drift, the step error and the step's temperature
+   coefficient are instance parameters, so a record can set them part by part. The trim voltage
+   is the signed code times vref / (34 x 98), with the half step against the active code as in
+   the transistors. In test mode OTA1 takes the output and OTA2 takes vcm, and cmp follows the
+   sign of x1 without a strobe. The swing is the design's estimate and is not measured.
+
+   The ``model`` bench runs ``benches/model_blocks.sp`` at its corner. Each OTA sits with its
+   inputs and outputs at vcm through sources, the first AC run drives the inputs and reads the
+   short-circuit output current, and the second drives the outputs. The capacitor networks of
+   C1 and C2, the switches and the latch are driven alone. C1 of the model is the capacitance of
+   its network, the outputs of OTA1 and OTA3, OTA2's input through its switch, the switches and
+   the latch, and C2 likewise. The bench then runs ``benches/ac.sp`` on the transistors and the
+   same deck with the model in their place, and prints the relative difference of the two corner
+   frequencies. With ``--at spreads=1`` it also runs ``benches/model_offset.sp``, the untrimmed
+   offset of the filter, its drift and the trim step at -40, 27 and 105 C, for the records.
+
+   ===========  ====================  =========================  ====================
+   Corner       Model fc (kHz)        Transistors fc (kHz)       fc_error_pct
+   ===========  ====================  =========================  ====================
+   tt           89.85                 91.22                      1.50
+   ss_cold      74.54                 75.29                      0.99
+   ff_hot       108.92                111.37                     2.20
+   ===========  ====================  =========================  ====================
+
+   The figures came from ``signoff sim signoff/lowpass.toml model --corner CORNER`` at each
+   corner. The model sits low at every corner, which OTA phase that a single transconductance
+   leaves out would explain. We have not run a check of that.
+
+C2 at half its value was no fault that a row catches
+   The first circuit fault drew C2 at half its value. Q then falls from 0.71 to 0.5, and the
+   -3 dB frequency falls by 5 % (105.4 kHz at ff_hot) although the pole frequency rises by 41 %,
+   so corner_frequency stayed met. The planted fault draws C1 at half its value, which raises
+   Q to 1 and the corner frequency by about 70 %.
+
+A fault in the OTA core voids the extracted OTA
+   A second fault swapped the gates of the common-mode sense pairs in ``cells/ota_core.spice``.
+   The extracted ``ota_trim`` holds that core, so signoff refused the extraction as no longer
+   matching its schematic, and every bench of the filter gave no value, which is no catch. The
+   planted fault is in the bias block, a tail resistor of OTA1 drawn at the reference
+   resistor's width.
+
+Composed part values merged in pairs
+   The offset record of 10,000 parts first gave 36 parts that missed 3.5 uV/C with offsets near
+   300 uV at the ends. nutmeg read the list ``1e-6 -2e-6`` of ``compose`` as one difference, so
+   200 values became 103 and every later part took the last one. Each value is now in
+   parentheses, and the deck checks the length of every list.
+
+Ten thousand operating points slowed down
+   Each ``op`` of the model adds a plot, and a loop of 2,000 took 11 ms a point. A ``destroy
+   all`` after each point brings it to 0.3 ms.

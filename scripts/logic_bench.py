@@ -16,6 +16,7 @@ RUN_LIMIT_S = 600
 # counts that each bench must print
 BENCHES = {
     "trim_ctrl_bench": ("failures",),
+    "code_load_bench": ("failures",),
     "reset_bench": ("unknown_outputs", "failures"),
 }
 FIGURES = ("failures", "unknown_outputs")

@@ -37,9 +37,10 @@ def test_unequal_counts_keep_their_names(unknown, failures):
                                                               "failures": failures}
 
 
-@pytest.mark.parametrize("trim, reset", [(0, 3), (3, 0)])
-def test_failures_add_over_benches(trim, reset):
+@pytest.mark.parametrize("trim, load, reset", [(0, 0, 3), (3, 0, 0), (0, 3, 0), (1, 2, 0)])
+def test_failures_add_over_benches(trim, load, reset):
     counts = {"trim_ctrl_bench": {"failures": trim},
+              "code_load_bench": {"failures": load},
               "reset_bench": {"unknown_outputs": 5, "failures": reset}}
     assert logic_bench.totals(counts) == {"failures": 3, "unknown_outputs": 5}
 
@@ -80,12 +81,13 @@ def test_echo_leaves_no_figure():
 
 
 def test_totals_printed_once(monkeypatch, capsys, tmp_path):
-    outputs = {"trim_ctrl_bench": "failures = 3\n", "reset_bench": "unknown_outputs = 0\nfailures = 0\n"}
+    outputs = {"trim_ctrl_bench": "failures = 3\n", "code_load_bench": "failures = 4\n",
+               "reset_bench": "unknown_outputs = 0\nfailures = 0\n"}
     monkeypatch.setattr(logic_bench, "run_bench", lambda bench, folder: outputs[bench])
     monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: "/bin/" + tool)
     assert logic_bench.main(["--folder", str(tmp_path)]) == 0
     printed = capsys.readouterr().out.splitlines()
-    assert [line for line in printed if " = " in line] == ["failures = 3", "unknown_outputs = 0"]
+    assert [line for line in printed if " = " in line] == ["failures = 7", "unknown_outputs = 0"]
 
 
 def test_missing_tool_fails(monkeypatch, capsys, tmp_path):
@@ -94,8 +96,11 @@ def test_missing_tool_fails(monkeypatch, capsys, tmp_path):
     assert "vvp not found" in capsys.readouterr().err
 
 
-def test_garbled_bench_output_fails(monkeypatch, capsys, tmp_path):
-    outputs = {"trim_ctrl_bench": "failures = many\n", "reset_bench": GOOD_RESET}
+@pytest.mark.parametrize("garbled", ["trim_ctrl_bench", "code_load_bench", "reset_bench"])
+def test_garbled_bench_output_fails(monkeypatch, capsys, tmp_path, garbled):
+    outputs = {"trim_ctrl_bench": "failures = 0\n", "code_load_bench": "failures = 0\n",
+               "reset_bench": GOOD_RESET}
+    outputs[garbled] = outputs[garbled].replace("failures = 0", "failures = many")
     monkeypatch.setattr(logic_bench, "run_bench", lambda bench, folder: outputs[bench])
     monkeypatch.setattr(logic_bench.shutil, "which", lambda tool: "/bin/" + tool)
     assert logic_bench.main(["--folder", str(tmp_path)]) != 0

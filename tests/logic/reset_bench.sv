@@ -74,6 +74,21 @@ module reset_bench;
         check_reset_state({name, ", idle after reset"});
     endtask
 
+    // Loads a code, holding code_load over four rising edges; code_in is unknown outside loads.
+    task automatic load(input string name, input logic [8:0] word);
+        @(negedge clk);
+        code_in   = word;
+        code_load = 1'b1;
+        repeat (4) @(negedge clk);
+        code_load = 1'b0;
+        code_in   = 9'bx;
+        repeat (2) @(negedge clk);
+        if ({trim_sign, trim_code} !== word || trim_done !== 1'b0 || test_mode !== 1'b0) begin
+            failures++;
+            $display("FAIL %s: outputs %b, expected code %b with trim_done low", name, outputs, word);
+        end
+    endtask
+
     task automatic full_search(input string name);
         start_search(START_EDGES + 144);
         if (test_mode !== 1'b0 || trim_done !== 1'b1 || trim_sign !== 1'b1 || trim_code !== 8'd200) begin
@@ -84,6 +99,8 @@ module reset_bench;
 
     initial begin
         trim_start = 1'b0;
+        code_load  = 1'bx;
+        code_in    = 9'bx;
         // after every process has started, so the falling reset is seen at time zero
         #0 rst_n = 1'b0;
         #1;
@@ -92,6 +109,7 @@ module reset_bench;
         check_reset_state("right after reset");
         repeat (3) @(negedge clk);
         check_reset_state("reset held with the clock running");
+        code_load = 1'b0;
         rst_n = 1'b1;
         repeat (5) @(negedge clk);
         check_reset_state("idle after reset");
@@ -104,6 +122,39 @@ module reset_bench;
         rst_n = 1'b0;
         #1;
         check_reset_state("reset after a finished search");
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+
+        load("load of -85", 9'h155);
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("reset after a load");
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (5) @(negedge clk);
+        check_reset_state("idle after a reset after a load");
+
+        // A load held through reset is taken once reset is released.
+        code_in   = 9'h0aa;
+        code_load = 1'b1;
+        rst_n     = 1'b0;
+        #1;
+        check_reset_state("reset with code_load high");
+        repeat (2) @(negedge clk);
+        check_reset_state("reset held with code_load high");
+        rst_n = 1'b1;
+        repeat (8) @(negedge clk);
+        code_load = 1'b0;
+        code_in   = 9'bx;
+        repeat (2) @(negedge clk);
+        if ({trim_sign, trim_code} !== 9'h0aa || trim_done !== 1'b0 || test_mode !== 1'b0) begin
+            failures++;
+            $display("FAIL load held through reset: outputs %b, expected code +170", outputs);
+        end
+        rst_n = 1'b0;
+        #1;
+        check_reset_state("reset after the held load");
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
         repeat (5) @(negedge clk);

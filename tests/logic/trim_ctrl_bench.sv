@@ -190,6 +190,8 @@ module trim_ctrl_bench;
     initial begin
         rst_n      = 1'b0;
         trim_start = 1'b0;
+        code_load  = 1'b0;
+        code_in    = 9'd0;
         cmp        = 1'b0;
         offset       = 0.0;
         null_shift   = 0.0;

@@ -2,6 +2,8 @@
     logic       clk;
     logic       rst_n;
     logic       trim_start;
+    logic       code_load;
+    logic [8:0] code_in;
     logic       cmp;
     logic       test_mode;
     logic       x1_reset;
