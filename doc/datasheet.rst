@@ -4,9 +4,28 @@ Datasheet
 The filter is a second-order Butterworth low-pass with a 100 kHz corner for the input of a
 microcontroller's ADC. Its input-referred offset is trimmed once in production with a
 sign-plus-8-bit code that the built-in search finds in test mode, and the code is read back on
-pins. The figures below simulate the extracted layout of the input OTA with its trim generator,
-and the schematics of the other blocks with estimated wire loads and junction areas. The run that
-made them is named in the results table of the README.
+pins. After power-up the microcontroller loads its stored code through ``code_in`` and
+``code_load``. The IP has three views. The transistor view simulates the extracted layout of the
+input OTA with its trim generator and the schematics of the other blocks with estimated wire
+loads and junction areas. The Verilog-A model ``model/lowpass.va`` has the same pins and serves
+runs that are too long for transistors. The trim controller is RTL, taken through the kit's
+OpenROAD flow by ``flow/run.py``.
+
+Block diagram
+-------------
+
+::
+
+               test_mode                 x1p/x1n (C1 = 16 pF)         outp/outn (C2 = 8 pF)
+    inp/inn --o/ o--+--> [ OTA1 + trim DACs ] --+-o/ o-> [ OTA2 ] -----+--+--> ADC buffer
+                    |                           |  (vcm in test mode)  |  |
+    outp/outn -o/ o-+                           +<---- [ OTA3 ] <------+  |
+    (test mode)                                 |                      |  |
+                             x1 reset switch ---+           [ OTA4 ] <-+--+
+                                                |
+                                                +--> [ StrongARM latch ] --> cmp --> [ trim_ctrl ]
+      vref --> [ reference loop, vref across R_REF ] --> DAC currents          --> sign, code[7:0]
+      [ constant-gm bias + start-up ] --> OTA tails and biases     [ vcm divider ] --> vcm
 
 Ports
 -----
@@ -76,6 +95,28 @@ three take the load, which is then in force, and the sixth covers a release of r
 an edge. A load after a search replaces the searched code and leaves the filter in normal mode
 with the half step off.
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 105 C
+   * - input common mode
+     - vcm - 30 mV to vcm + 100 mV, from a source of 1 kohm a side
+   * - load
+     - the ADC's input buffer, 0.2 pF a side
+   * - vref
+     - 0.200 V during the trim, held at its trim value within 0.3 % in operation
+   * - clk
+     - 25 kHz during a search. A code load may use a clock of up to 10 MHz, at which the flow
+       times the logic.
+
 Operation
 ---------
 
@@ -90,7 +131,6 @@ the filter returns to normal mode with the code held.
 
 The trim voltage is proportional to vref, so vref must stay at its trim value in operation. A
 1 % error of vref moves the offset by 1 % of the trim voltage, up to about 155 uV at full code.
-The code load of a stored code after power-up is not built yet.
 
 Trim
 ----
@@ -122,6 +162,29 @@ what remains of its temperature coefficient.
    * - change of the trim voltage at full code, 27 C to 105 C
      - 49 to 82 ppm/K
      - ``trim_tc_hot_ppm``, CI run of the README, twelve samples
+
+Curves
+------
+
+The three plots below are written by ``scripts/plots.py`` from the runs of ``make plots``, at
+typical without mismatch except where a corner is named. The frequency response is the
+``model`` bench at each corner, with the transistors solid and the model dashed.
+
+.. image:: frequency_response.png
+   :width: 80 %
+
+The trim transfer is the ``trim_sweep`` bench at tt with the temperature set to -40, 27 and
+105 C, referred to the input. The right-hand plot is the change from 27 C.
+
+.. image:: trim_transfer.png
+   :width: 80 %
+
+The search is the ``system`` bench at tt. x1 is reset for two cycles before each decision and
+integrates the net offset at the code in force, and the search ends at 5.98 ms with the code
+held, after which the two-tone input passes.
+
+.. image:: search.png
+   :width: 80 %
 
 Layout
 ------

@@ -56,6 +56,34 @@ steps within the 2 uV that CI allows at the major transitions, where its own run
 
 .. include:: records/trim_points_ff_hot.rst
 
+Model
+-----
+
+The records of the model run the ``model`` bench with ``--at spreads=1``, which adds a DC run of
+the transistor filter at -40, 27 and 105 C for the untrimmed offset, its drift, the trim step and
+its temperature coefficient, and then simulate the Verilog-A model alone. ``make model_records``
+runs both, and each alone is ``make record_model_trim`` or ``make record_model_parts``.
+
+The trim transfer takes the model's parameters from one run of the bench at each corner, without
+mismatch, and sweeps all 511 codes of the model at each temperature. The model's step is vref /
+(34 x 98) with the step error and temperature coefficient that the transistors gave, and it has no
+DAC mismatch, so its largest step stays near its mean. The transistors' steps with mismatch are in
+the trim sweep records above.
+
+.. include:: records/model_trim.rst
+
+The offset of 10,000 parts draws each part's untrimmed offset, drift, step error and step
+coefficient from a normal distribution with the means and covariance of 32 mismatch samples at
+typical. The model's other parameters are the samples' means. Each part is trimmed at 27 C by a
+DC bisection on the model's output, as the ``offset`` bench does on the transistors, and read at
+-40, 27 and 105 C. A part meets when its worst offset is at most 500 uV and its drift from 27 C
+to each end at most 3.5 uV/C. The second row takes the worst of the best code and its two
+neighbours, since the search may end one step away, as ``trim_search`` allows. The model's
+drift is a straight line, and the latch offset and the test-mode null shift are left out of the
+trim, so the neighbours' row stands for them.
+
+.. include:: records/model_parts.rst
+
 Crossings
 ---------
 

@@ -45,8 +45,9 @@ def read_card(folder):
 
 
 def corner_name(folder):
-    """The corner and sample that the header's title line names."""
-    return (folder / "header.spice").read_text().splitlines()[0].lstrip("* ").strip()
+    """The corner and sample that the header's title line names, without the bench's own settings."""
+    words = (folder / "header.spice").read_text().splitlines()[0].lstrip("* ").split()
+    return " ".join(word for word in words if not word.startswith("spreads="))
 
 
 def card_values(card):
@@ -115,7 +116,8 @@ def instance_card(card):
 
 def trim_record(folders, work):
     rows = []
-    for folder in folders:
+    order = {"tt": 0, "ss_cold": 1, "ff_hot": 2}
+    for folder in sorted(folders, key=lambda folder: order.get(corner_name(folder), 3)):
         card, supply = read_card(folder)
         card, alters = instance_card(card)
         text = run(model_deck(card, supply, alters + GAIN_CONTROL + transfer_control()), work / f"{folder.name}_transfer.sp")

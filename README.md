@@ -37,7 +37,9 @@ and `doc/datasheet.rst` (ports and figures).
 | `cells/sw_test.spice` | input, test-mode and x1 reset switches |
 | `cells/latch.spice` | StrongARM comparator with a set-reset latch |
 | `cells/lowpass.spice` | top level with the integrating capacitors and the kit buffers |
-| `rtl/trim_ctrl.sv` | trim search and sequencing |
+| `rtl/trim_ctrl.sv` | trim search, sequencing and code load |
+| `model/lowpass.va` | Verilog-A model of the filter with the same pins |
+| `flow/` | the trim logic through the kit's stock OpenROAD flow |
 
 The input OTA with its trim generator is drawn from the kit's PCells by `layout/ota_trim.py`
 (`make layout`), with the input pair in common centroid, the R_S halves and R_REF interleaved
@@ -114,7 +116,9 @@ or part stands in `signoff/pending`, a run ends `SIGNOFF OPEN` at best. `signoff
 holds every row of the filter, and `signoff/ota_trim.toml` the drawn input OTA: its DRC, LVS,
 extraction, its gain in place and a planted layout fault that LVS must catch. signoff takes no
 bench that simulates nothing, so the rule script runs in CI through `make rules`, and a violation
-fails CI. The layout and its checks also need KLayout with its Python module, Magic and Netgen.
+fails CI. The layout and its checks also need KLayout with its Python module, Magic and Netgen,
+the model needs OpenVAF, and the flow bench needs Yosys and OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME`.
 
 ## Use
 
@@ -128,6 +132,9 @@ and the tests with
     make test
 
 `.ci/run` installs what it needs, runs the tests and then `signoff run` on each configuration
-in `signoff/`. `make BENCH CORNER=ss_cold` runs one bench at one corner. `make records` and
-`make crossings` run the mismatch records and the crossings of the specification's ranges, which
-are too long for CI, and write their tables into `doc/records/`.
+in `signoff/`. `make BENCH CORNER=ss_cold` runs one bench at one corner, `make model` builds the
+Verilog-A model and `make flow` runs the trim logic through the OpenROAD flow alone. `make
+records`, `make crossings` and `make model_records` run the mismatch records, the crossings of
+the specification's ranges and the records of the model, which are too long for CI, and write
+their tables into `doc/records/`. `make plots` and `make plot` draw the datasheet's curves and the
+layout's picture.
