@@ -8,7 +8,8 @@ Vreset_source reset_source 0 dc 0 pwl(0 0 30u 0 30.1u {vdd})
 Rreset reset_source rst_n 1k
 Vclock_source clock_source 0 dc 0 pulse(0 {vdd} 20u 100n 100n 19.9u 40u)
 Rclock clock_source clk 1k
-Vstart_source start_source 0 dc 0 pwl(0 0 100u 0 100.1u {vdd} 300u {vdd} 300.1u 0)
+* The start rises after the logic has left reset and seen it low, as the ports table asks.
+Vstart_source start_source 0 dc 0 pwl(0 0 150u 0 150.1u {vdd} 350u {vdd} 350.1u 0)
 Rstart start_source trim_start 1k
 Vreference reference_source 0 0.2
 Rreference reference_source vref 1k

@@ -59,13 +59,15 @@ Ports
    * - rst_n
      - input
      - asynchronous reset to code zero and normal mode. Its release passes two flops on clk, so
-       the logic leaves reset at the second rising edge of clk after rst_n rises.
+       the logic leaves reset at the second rising edge of clk after rst_n rises, or the third if
+       it rises just before an edge. Every reset clears the code, so a load must follow it.
    * - trim_start
      - input
      - a rising edge starts a search through a two-flop synchroniser, at the third rising edge
-       of clk after it or the fourth if it comes just before an edge. A start during a search is
-       ignored. A start detected at the same edge as a load starts the search, and the load is
-       ignored.
+       of clk after it or the fourth if it rises just before an edge. A level held high through
+       reset starts none. A start detected during a search, up to the edge at which trim_done
+       rises, is ignored. A start detected at the same edge as a load starts the search, and the
+       load is ignored.
    * - code_in[8:0]
      - input
      - code to load, bit 8 the sign and bits 7 to 0 the magnitude, as trim_sign and
@@ -73,9 +75,11 @@ Ports
    * - code_load
      - input
      - a rising edge loads code_in through a two-flop synchroniser. The code is in force from
-       the third rising edge of clk after code_load rises, or the fourth if it comes just before
-       an edge. code_load must stay high over four rising edges and low over two between loads.
-       A load detected during a search, up to the edge at which trim_done rises, is ignored.
+       the third rising edge of clk after code_load rises, or the fourth if it rises just before
+       an edge, counted from the edge at which the logic leaves reset. code_load must stay high
+       over five rising edges, so that code_in is still steady one edge after the load, and low
+       over three between loads. A load detected during a search, up to the edge at which
+       trim_done rises, is ignored.
    * - trim_done
      - output
      - high from the end of a search until the next start, load or reset, so it marks a
@@ -87,13 +91,16 @@ Ports
      - output
      - magnitude of the code in force, searched or loaded, for read-back
 
-Only rst_n acts without clk. The code in force holds while clk stands still at either level, and a
-load or start made then takes effect only once rising edges come, counted as above. After power-up
-the product raises code_load with code_in steady before rst_n rises, and supplies at least six
-rising edges of clk after rst_n rises before it lets code_load fall. Two release the reset and
-three take the load, which is then in force, and the sixth covers a release of rst_n too close to
-an edge. A load after a search replaces the searched code and leaves the filter in normal mode
-with the half step off.
+Only rst_n acts without clk, and it must stay low for at least one period of clk. The code in
+force holds while clk stands still at either level, and a load or start made then takes effect
+only once rising edges come, counted as above. A pulse of code_load that rises and falls while
+clk stands still is lost. After power-up the product raises code_load with code_in steady before
+rst_n rises, and supplies at least seven rising edges of clk after rst_n rises before it lets
+code_load fall. Up to three release the reset, up to four take the load, and code_in holds over
+one more. Every later reset clears the code in the same way, so the product keeps code_load high
+with code_in at the stored code while it runs, and a reset is then followed by the load within
+seven edges of clk. A glitch on code_load then loads the same code again. A load after a search
+replaces the searched code and leaves the filter in normal mode with the half step off.
 
 Operating conditions
 --------------------
@@ -180,7 +187,7 @@ The trim transfer is the ``trim_sweep`` bench at tt with the temperature set to 
    :width: 80 %
 
 The search is the ``system`` bench at tt. x1 is reset for two cycles before each decision and
-integrates the net offset at the code in force, and the search ends at 5.98 ms with the code
+integrates the net offset at the code in force, and the search ends at 6.02 ms with the code
 held, after which the two-tone input passes.
 
 .. image:: search.png

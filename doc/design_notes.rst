@@ -349,3 +349,10 @@ Composed part values merged in pairs
 Ten thousand operating points slowed down
    Each ``op`` of the model adds a plot, and a loop of 2,000 took 11 ms a point. A ``destroy
    all`` after each point brings it to 0.3 ms.
+
+A start held high through reset started a search
+   The start synchroniser came out of reset at zero, so a trim_start pin left high counted as a
+   rising edge at the release, the search ran and the power-up load was ignored (review K1).
+   The synchroniser now resets to one. The system bench's tester had raised trim_start at the
+   edge where the logic left reset, which with this fix started no search, so it now raises
+   trim_start at 150 us, after the logic has seen it low.

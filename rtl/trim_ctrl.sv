@@ -49,8 +49,9 @@ module trim_ctrl (
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            start_sync <= 2'b00;
-            start_last <= 1'b0;
+            // A start high through reset is no edge, so a start pin left high runs no search.
+            start_sync <= 2'b11;
+            start_last <= 1'b1;
             load_sync  <= 2'b00;
             load_last  <= 1'b0;
             cycle      <= 4'd0;

@@ -9,7 +9,7 @@ module code_load_bench;
     localparam int         LOAD_EDGES    = 3;             // the same for code_load
     localparam int         RESET_EDGES   = 2;             // reset synchroniser
     localparam int         SEARCH_CYCLES = 144;
-    localparam int         HOLD_EDGES    = 4;             // code_load high (Datasheet, Ports)
+    localparam int         HOLD_EDGES    = 5;             // code_load high (Datasheet, Ports)
     localparam time        HALF_PERIOD   = 20us;
 
     `include "trim_ctrl_ports.svh"
@@ -242,7 +242,7 @@ module code_load_bench;
         check_normal("reset with code_load high", 9'd0, 1'b0);
         repeat (3) @(negedge clk);
         rst_n = 1'b1;
-        for (int edge_count = 1; edge_count <= RESET_EDGES + LOAD_EDGES + 1; edge_count++) begin
+        for (int edge_count = 1; edge_count <= RESET_EDGES + LOAD_EDGES + 2; edge_count++) begin
             @(negedge clk);
             if (edge_count < RESET_EDGES + LOAD_EDGES)
                 check_normal($sformatf("power-up load, edge %0d after reset", edge_count), 9'd0, 1'b0);
@@ -265,7 +265,7 @@ module code_load_bench;
         #1ms;
         check_normal("reset released with the clock stopped", 9'd0, 1'b0);
         clock_on = 1'b1;
-        for (int edge_count = 1; edge_count <= RESET_EDGES + LOAD_EDGES + 1; edge_count++) begin
+        for (int edge_count = 1; edge_count <= RESET_EDGES + LOAD_EDGES + 2; edge_count++) begin
             @(posedge clk);
             #(HALF_PERIOD / 2);
             if (edge_count < RESET_EDGES + LOAD_EDGES)
@@ -306,6 +306,26 @@ module code_load_bench;
         rst_n = 1'b1;
         repeat (10) @(negedge clk);
         check_normal("idle after a reset inside a search", 9'd0, 1'b0);
+
+        // trim_start high through reset starts no search, and its next rising edge does
+        @(negedge clk);
+        trim_start = 1'b1;
+        rst_n      = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (RESET_EDGES + START_EDGES + 8) @(negedge clk);
+        check_normal("trim_start high through reset", 9'd0, 1'b0);
+        trim_start = 1'b0;
+        repeat (2) @(negedge clk);
+        trim_start = 1'b1;
+        repeat (START_EDGES + 1) @(negedge clk);
+        if (test_mode !== 1'b1)
+            fail("start after trim_start high through reset", "no search after a new rising edge");
+        trim_start = 1'b0;
+        rst_n = 1'b0;
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        repeat (4) @(negedge clk);
 
         $display("failures = %0d", failures);
         $finish;
