@@ -170,6 +170,95 @@ what remains of its temperature coefficient.
      - 49 to 82 ppm/K
      - ``trim_tc_hot_ppm``, CI run of the README, twelve samples
 
+Results
+-------
+
+Each figure names its view and its run. The view is extracted where the transistors simulate the
+extracted input OTA with the other blocks as schematics, model where the Verilog-A model runs
+alone, RTL for the controller in Icarus and routed for the flow's netlist. The CI run is that of
+the README, a clean clone of commit ``69bd129``. Its figures are the worst over the three corners
+and, where a row has them, its fixed-seed mismatch samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - view
+     - run
+   * - corner frequency
+     - 75.3 kHz at ss_cold, 91.2 at tt, 111.4 at ff_hot
+     - extracted
+     - ``ac``, CI run
+   * - gain at 1 kHz
+     - -0.143 to -0.082 dB
+     - extracted
+     - ``ac``, CI run
+   * - 1 MHz tone against 10 kHz tone after the search, tt
+     - 42.8 dB
+     - extracted
+     - ``system``, CI run
+   * - output noise from 10 Hz to 1 MHz, tt, an estimate from .noise
+     - 60.1 uV rms
+     - extracted
+     - ``noise``, CI run
+   * - supply current, tt
+     - 48.3 uA
+     - extracted
+     - ``supply``, CI run
+   * - DC gain of the input OTA in place
+     - 57.1 to 62.8 dB
+     - extracted
+     - ``ota``, CI run
+   * - offset after a 27 C trim, worst over -40 to 105 C
+     - at most 152 uV, eight samples a corner
+     - extracted
+     - ``offset``, CI run
+   * - drift after trim
+     - at most 1.21 uV/C, eight samples a corner
+     - extracted
+     - ``offset``, CI run
+   * - mean and largest trim step
+     - 60.5 to 61.6 uV, largest 79.9 uV, four samples a corner
+     - extracted
+     - ``trim_sweep``, CI run
+   * - searched code against the best code
+     - within one step, three samples a corner
+     - extracted
+     - ``system``, CI run
+   * - phase margin of the common-mode loops and of the reference loop
+     - at least 62.9 deg and 51.5 deg
+     - extracted
+     - ``stability``, CI run
+   * - bias start-up
+     - at most 4.1 us
+     - extracted
+     - ``startup``, CI run
+   * - corner frequency of the model against the transistors
+     - 0.99 to 2.20 %
+     - model and extracted
+     - ``model``, CI run
+   * - trim transfer of all 511 codes at -40, 27 and 105 C
+     - range 15.4 to 15.7 mV each way, mean step 60.5 to 61.6 uV
+     - model
+     - ``make record_model_trim`` (Records, Model)
+   * - share of 10,000 parts that meets 500 uV and 3.5 uV/C after trim, tt
+     - 100 %, worst 216 uV and 2.84 uV/C at the best code
+     - model
+     - ``make record_model_parts`` (Records, Model)
+   * - search, load, reset and stopped-clock benches, and unknown outputs after reset
+     - 0 failures, 0 unknown outputs
+     - RTL
+     - ``logic``, CI run
+   * - worst setup and hold slack at the slow and fast corners with 5 % derate, 10 MHz
+     - 78.2 ns and 0.129 ns
+     - routed
+     - ``flow``, CI run
+   * - detailed-route violations
+     - 0
+     - routed
+     - ``flow``, CI run
+
 Curves
 ------
 
@@ -225,5 +314,7 @@ Metal3 and the two MIM capacitors.
 Limits
 ------
 
-The limits are the specification's and are not repeated here. ``signoff/pending`` lists every
-row that is not yet met at all of its corners, with its best figure and the reason.
+The limits are the specification's and are not repeated here. Every row of the filter is met in
+the CI run above. ``signoff/pending`` holds one row, the input OTA's gain in the drawn block's own
+configuration, which signoff keeps open because the block's bench uses undrawn cells. Its reason
+starts with 'tool:' and gives the figures.

@@ -278,22 +278,23 @@ Trim logic through the kit's stock OpenROAD flow
    for Liberty's fanout limit of 8. The routing tracks follow the cells' grid of 0.48 um by
    0.42 um, the global router keeps back 0.3 of each layer, and the fill has no decap cells.
 
-   ``make flow`` gave these figures in 56 s, and the flow bench of ``signoff sim
-   signoff/lowpass.toml flow`` gave the same in two runs of 48 and 65 s.
+   The flow bench of the CI run of the README gave these figures, and the flow took about a
+   minute there and in ``make flow``.
 
    ===========================  ========  ========
    Figure                       slow      fast
    ===========================  ========  ========
-   Worst setup slack (ns)       77.6107   78.8913
-   Worst hold slack (ns)        0.3864    0.1296
+   Worst setup slack (ns)       78.1831   79.1340
+   Worst hold slack (ns)        0.3814    0.1287
    ===========================  ========  ========
 
-   The detailed router ended with no violation and no antenna violation. Synthesis gave 148
-   cells with 34 registers, and the routed logic has 216 cells. Of these, 62 are timing repair
-   buffers, 21 of them delay cells for hold, most on the inputs, whose early end at zero
-   meets a clock tree of about 0.16 ns. Input and output delays count from the clock port, not
-   from the mean clock arrival at the registers. Sign-off judges only the three figures of the
-   bench, and the flow's GDS is not checked against the kit's rules.
+   The detailed router ended with no violation, and synthesis gave 149 cells with 34 registers.
+   An earlier ``make flow``, on the controller before its start synchroniser reset high, routed
+   216 cells, of which 62 were timing repair buffers, 21 of them delay cells for hold, most on
+   the inputs, whose early end at zero meets a clock tree of about 0.16 ns. Input and output
+   delays count from the clock port, not from the mean clock arrival at the registers. Sign-off
+   judges only the three figures of the bench, and the flow's GDS is not checked against the
+   kit's rules.
 
 Model of the filter
    ``model/lowpass.va`` (``make model``) has the pins of the ``lowpass`` subcircuit. Its two
@@ -303,7 +304,8 @@ Model of the filter
    coefficient are instance parameters, so a record can set them part by part. The trim voltage
    is the signed code times vref / (34 x 98), with the half step against the active code as in
    the transistors. In test mode OTA1 takes the output and OTA2 takes vcm, and cmp follows the
-   sign of x1 without a strobe. The swing is the design's estimate and is not measured.
+   sign of x1 without a strobe. The swing defaults to 0.8 V differential and is not measured,
+   since no record drives the filter near it.
 
    The ``model`` bench runs ``benches/model_blocks.sp`` at its corner. Each OTA sits with its
    inputs and outputs at vcm through sources, the first AC run drives the inputs and reads the

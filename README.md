@@ -53,15 +53,14 @@ latch-up rule LU.b and the spacing beside wide metal (`layout/rules.py`), and `m
 
 ## Results
 
-The figures come from one run of `.ci/run` on a clean clone of commit `cf48ee9`, which took
-1609 s. Its `signoff run signoff/lowpass.toml` ended `SIGNOFF OPEN` with 22 of 26 items met in
-1561 s, and the figures were copied from that run's `spec/table.md`. Every analog figure
-simulates the extracted layout of `ota_trim` with the schematics of the other blocks, which carry
-estimated wire loads. signoff prints such a row as met on the schematic, because those blocks are
-not drawn. Mismatch rows take the worst of their fixed-seed samples at each corner. The rows and
-parts that are not built yet stand in `signoff/pending` with their reason. Runs with more samples
-and at the crossings of the specification's ranges are in `doc/records.rst`, made on the
-schematic before the layout.
+The figures come from one run of `.ci/run` on a clean clone of commit `69bd129`, which took
+1608 s. Its `signoff run signoff/lowpass.toml` ended `SIGNOFF PASS`, with all 26 rows met in a
+spec check of 1554 s and the three planted faults of the circuits and the logic caught, and the
+figures were copied from that run's `spec/table.md`. Every analog figure simulates the extracted
+layout of `ota_trim` with the schematics of the other blocks, which carry estimated wire loads.
+signoff prints such a row as met on the schematic, because those blocks are not drawn. Mismatch
+rows take the worst of their fixed-seed samples at each corner. Runs with more samples, at the
+crossings of the specification's ranges and with the model are in `doc/records.rst`.
 
 | row | limit | worst | at |
 |---|---|---|---|
@@ -82,16 +81,18 @@ schematic before the layout.
 | cmfb_phase_margin | at least 45 deg | 62.9 deg | ff_hot |
 | dac_reference_phase_margin | at least 45 deg | 51.5 deg | ff_hot |
 | bias_startup | at most 100 us | 4.1 us | ss_cold |
+| model_agreement | at most 5 % | 2.20 % (0.99 at ss_cold) | ff_hot |
 | logic_bench, logic_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus, RTL |
-| model_agreement | at most 5 % | not measured, the model is not written yet | |
-| logic_setup_slack, logic_hold_slack, logic_route | | not measured, the flow is not run yet | |
+| logic_setup_slack | at least 0 ns | 78.2 ns | routed, slow and fast at 10 MHz |
+| logic_hold_slack | at least 0 ns | 0.129 ns | routed, slow and fast |
+| logic_route | no violation | 0 | routed |
 
 Rows of our own, at the specification's limits or on our own checks:
 
 | row | limit | worst | at |
 |---|---|---|---|
 | offset_after_trim_range_edge | at most 500 uV | 133 uV | ss_cold, input held at -10 mV |
-| offset_drift_range_edge | at most 3.5 uV/C | 0.79 uV/C | ss_cold, input held at +10 mV |
+| offset_drift_range_edge | at most 3.5 uV/C | 0.79 uV/C | ss_cold, input held at -10 mV |
 | trim_step_dc_agreement | at most 2 uV | 1.16 uV | ss_cold, sample 3 of 4 |
 | input_ota_gain_fast_hot_low_supply | at least 50 dB | 51.9 dB | ff, 105 C, 1.08 V |
 
