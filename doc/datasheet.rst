@@ -123,6 +123,8 @@ Operating conditions
    * - clk
      - 25 kHz during a search. A code load may use a clock of up to 10 MHz, at which the flow
        times the logic.
+   * - logic pins
+     - full swing between vss and vdd, as the kit's standard cells that drive and take them
 
 Operation
 ---------
