@@ -332,7 +332,8 @@ Model of the filter
 C2 at half its value was no fault that a row catches
    The first circuit fault drew C2 at half its value. Q then falls from 0.71 to 0.5, and the
    -3 dB frequency falls by 5 % (105.4 kHz at ff_hot) although the pole frequency rises by 41 %,
-   so corner_frequency stayed met. The planted fault draws C1 at half its value, which raises
+   so corner_frequency stayed met (``signoff sim signoff/lowpass.toml ac --corner ff_hot`` on a
+   patched copy). The planted fault draws C1 at half its value, which raises
    Q to 1 and the corner frequency by about 70 %.
 
 A fault in the OTA core voids the extracted OTA
