@@ -350,8 +350,9 @@ Composed part values merged in pairs
    parentheses, and the deck checks the length of every list.
 
 Ten thousand operating points slowed down
-   Each ``op`` of the model adds a plot, and a loop of 2,000 took 11 ms a point. A ``destroy
-   all`` after each point brings it to 0.3 ms.
+   Each ``op`` of the model adds a plot, and a loop of 2,000 took 11 ms a point in a one-off
+   deck that the project does not keep. A ``destroy all`` after each point brought it to 0.3 ms
+   there.
 
 A start held high through reset started a search
    The start synchroniser came out of reset at zero, so a trim_start pin left high counted as a
