@@ -16,8 +16,10 @@ Xwire_n n vss cparasitic c=40f
 .subckt capacitor_c2 p n vss
 Xc2a p n cap_cmim w=51.6u l=51.6u
 Xc2b n p cap_cmim w=51.6u l=51.6u
+* grounded part for the common-mode loop, as at C1
 Xc2p p vss cap_cmim w=18u l=18u
 Xc2n n vss cap_cmim w=18u l=18u
+* estimated wire loads
 Xwire_p p vss cparasitic c=40f
 Xwire_n n vss cparasitic c=40f
 .ends capacitor_c2

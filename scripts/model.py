@@ -15,9 +15,21 @@ MODEL_SOURCE = ROOT / "model" / "lowpass.va"
 OTAS = (1, 2, 3, 4)
 COLD, ROOM, HOT = -40.0, 27.0, 105.0
 FULL_SCALE = 255
-# the tester's VREF in the fixture, and R_REF and the reference branch in units (cells/ota_trim.spice)
-REFERENCE_VOLTAGE = 0.2
-NOMINAL_STEP = REFERENCE_VOLTAGE / (34 * 98)
+
+
+def nominal_step():
+    """The model's step at the fixture's vref, read from the model and the fixture's source."""
+    model_text = MODEL_SOURCE.read_text()
+    units = [re.search(rf"parameter real {name} = (\S+) ", model_text)
+             for name in ("reference_resistor_units", "reference_branch_units")]
+    source = re.search(r"(?m)^Vreference reference_source 0 (\S+)$",
+                       (ROOT / "benches" / "sources.spice").read_text())
+    if None in units or source is None:
+        raise MeasurementError("the model's reference units or the fixture's vref cannot be read")
+    return float(source[1]) / (float(units[0][1]) * float(units[1][1]))
+
+
+NOMINAL_STEP = nominal_step()
 
 
 def capacitances(blocks):
