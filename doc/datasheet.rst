@@ -8,8 +8,9 @@ pins. After power-up the microcontroller loads its stored code through ``code_in
 ``code_load``. The IP has three views. The transistor view simulates the extracted layout of the
 input OTA with its trim generator and the schematics of the other blocks with estimated wire
 loads and junction areas. The Verilog-A model ``model/lowpass.va`` has the same pins and serves
-runs that are too long for transistors. The trim controller is RTL, taken through the kit's
-OpenROAD flow by ``flow/run.py``.
+runs that are too long for transistors. Its parameters come from the model bench's block runs at
+the corner, and the file's own defaults are not fitted to any corner. The trim controller is
+RTL, taken through the kit's OpenROAD flow by ``flow/run.py``.
 
 Block diagram
 -------------
@@ -116,6 +117,9 @@ Operating conditions
      - -40 to 105 C
    * - input common mode
      - vcm - 30 mV to vcm + 100 mV, from a source of 1 kohm a side
+   * - input signal
+     - up to 100 mV peak differential, as in the system bench (two tones of 50 mV). At 200 mV
+       peak differential the output clips at tt and ss_cold.
    * - load
      - the ADC's input buffer, 0.2 pF a side
    * - vref
@@ -217,9 +221,10 @@ and, where a row has them, its fixed-seed mismatch samples.
      - extracted
      - ``offset``, CI run
    * - drift after trim
-     - at most 1.21 uV/C, eight samples a corner
+     - at most 1.21 uV/C in CI's eight samples a corner, and 2.49 uV/C in 32 samples at
+       ff_hot (Records), which misses the 2 uV/C stretch
      - extracted
-     - ``offset``, CI run
+     - ``offset``, CI run, and ``make record_offset_ff_hot``
    * - mean and largest trim step
      - 60.5 to 61.6 uV, largest 79.9 uV, four samples a corner
      - extracted

@@ -304,8 +304,8 @@ Model of the filter
    coefficient are instance parameters, so a record can set them part by part. The trim voltage
    is the signed code times vref / (34 x 98), with the half step against the active code as in
    the transistors. In test mode OTA1 takes the output and OTA2 takes vcm, and cmp follows the
-   sign of x1 without a strobe. The swing defaults to 0.8 V differential and is not measured,
-   since no record drives the filter near it.
+   sign of x1 without a strobe. The swing defaults to 0.8 V differential and is not fitted. The
+   transistors clip far below it, so the model holds only within the datasheet's input range.
 
    The ``model`` bench runs ``benches/model_blocks.sp`` at its corner. Each OTA sits with its
    inputs and outputs at vcm through sources, the first AC run drives the inputs and reads the

@@ -66,7 +66,7 @@ crossings of the specification's ranges and with the model are in `doc/records.r
 |---|---|---|---|
 | offset_after_trim | at most 500 uV | 152 uV | ss_cold, sample 5 of 8 |
 | offset_drift | at most 3.5 uV/C | 1.21 uV/C | ff_hot, sample 5 of 8 |
-| offset_drift_stretch | at most 2 uV/C | 1.21 uV/C (stretch) | ff_hot, sample 5 of 8 |
+| offset_drift_stretch | at most 2 uV/C | 1.21 uV/C in CI, missed in the 32-sample record at ff_hot (2.49 uV/C) | ff_hot, sample 5 of 8 |
 | trim_range_down | at least 10 mV | 15.4 mV | ss_cold, sample 2 of 4 |
 | trim_range_up | at least 10 mV | 15.4 mV | ss_cold, sample 3 of 4 |
 | trim_step_mean | at most 80 uV | 61.6 uV | ff_hot, sample 1 of 4 |
