@@ -243,6 +243,14 @@ Run time of the extracted core
    same run with ``--samples 0`` took 374 s, 70 s of them for the DC search and 300 s for the
    transient, while four trim sweeps ran beside it.
 
+Run time of CI
+   CI's cost is above what a machine of two cores finishes within the 120 minutes at which CI
+   stops. A clean-clone ``.ci/run`` of commit f22692e, which differs from ec807f6 in documents
+   only, ran with an empty HOME on 8 cores in 3637 s. It summed 458 CPU-minutes of user and
+   system time, and the filter's spec check took 3498 s of the wall time. Its figures equal
+   those of the CI run of the README, whose spec check took 1554 s, so a comparison of run times
+   holds only on one machine.
+
 A bench variable named before
    Icarus stopped the code-load bench with a syntax error at a variable named ``before``, which is
    a keyword of SystemVerilog constraints. The variable is now ``previous``.
