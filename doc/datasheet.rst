@@ -119,7 +119,8 @@ Operating conditions
      - vcm - 30 mV to vcm + 100 mV, from a source of 1 kohm a side
    * - input signal
      - up to 100 mV peak differential, as in the system bench (two tones of 50 mV). At 200 mV
-       peak differential the output clips at tt and ss_cold.
+       peak differential the output clips at tt and ss_cold, in a run of a 10 kHz sine that no
+       bench of the project repeats.
    * - load
      - the ADC's input buffer, 0.2 pF a side
    * - vref

@@ -251,6 +251,18 @@ Run time of CI
    those of the CI run of the README, whose spec check took 1554 s, so a comparison of run times
    holds only on one machine.
 
+   In that run, summed over the 75 run folders under ``build/signoff/*/spec/*/*``, each from
+   its first to its last written file, the benches ran 27,333 s, or 456 minutes.
+
+   ==========  ==========  ============
+   Bench       Folders     Run time (s)
+   ==========  ==========  ============
+   trim_sweep  12          12,335
+   system      10          8,118
+   offset      30          5,906
+   others      23          974
+   ==========  ==========  ============
+
 A bench variable named before
    Icarus stopped the code-load bench with a syntax error at a variable named ``before``, which is
    a keyword of SystemVerilog constraints. The variable is now ``previous``.
